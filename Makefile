@@ -1,0 +1,57 @@
+# Veelock deskew channel
+
+SIGNOFF ?= signoff
+CONFIG := signoff/deskew.toml
+CORNER ?= tt
+RTL := rtl/deskew_ctrl_cosim.v rtl/deskew_ctrl.sv rtl/updown_counter.sv
+COSIM := build/cosim/deskew_ctrl_cosim.so
+
+SYNTH_RTL := rtl/deskew_ctrl.sv rtl/updown_counter.sv
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: all cosim synth calibrate calibrate_early range fine bpd codes test signoff clean
+
+all: cosim synth
+
+# Verilated controller for d_cosim
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 \
+		|| { tail -40 vlnggen.log; exit 1; }
+	@# ngspice exits 0 when Verilator fails, so read the log too
+	@if grep -q '%Error' build/cosim/vlnggen.log || [ ! -f $(COSIM) ]; then \
+		tail -40 build/cosim/vlnggen.log; rm -f $(COSIM); exit 1; fi
+
+# Mapped to sky130_fd_sc_hd with no latch; the lpflow isolation cells are
+# kept out because abc would use them as plain gates
+synth: build/synth/deskew_ctrl.v
+
+build/synth/deskew_ctrl.v: $(SYNTH_RTL)
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_liberty -lib $(LIBERTY); \
+		read_slang $(SYNTH_RTL); synth -top deskew_ctrl; \
+		select -assert-none t:\$$dlatch t:\$$adlatch t:\$$_DLATCH*; \
+		dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; abc -liberty $(LIBERTY) -dont_use *lpflow*; \
+		opt_clean; check -assert; select -assert-none t:*__dl*; stat -liberty $(LIBERTY); \
+		write_verilog -noattr $@"
+
+# One bench at one corner, while designing
+calibrate calibrate_early: $(COSIM)
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+range fine bpd:
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+codes:
+	tclsh benches/make_codes.tcl
+
+test:
+	tclsh tests/run_tests.tcl
+
+signoff: $(COSIM)
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

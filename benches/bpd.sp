@@ -1,0 +1,147 @@
+Detector offset with the real REF and planted CLK_FB edges
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include tile_net.spice
+.option num_threads=1 reltol=1e-4
+.param shift=0 enable={vdd}
+
+* supplies, VDD_FB tied to the driver supply
+VDD VDD 0 {vdd}
+VSRC VDDSRC 0 {vdd}
+VDRV VDD_DRV 0 {vdd_drv}
+VFB VDD_DRV VDD_FB 0
+
+* identical sources, the tile one shifted
+VCLKR CLKR 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
+VCLKT CLKT 0 pulse(0 {vdd} {2n+shift} 100p 100p 9.9n 20n)
+XSRCR CLKR 0 0 VDDSRC VDDSRC IN_REP sky130_fd_sc_hd__buf_2
+XSRCT CLKT 0 0 VDDSRC VDDSRC IN_TILE sky130_fd_sc_hd__buf_2
+
+* planted tile path
+XTILE IN_TILE CLK_TILE VDD_DRV 0 tile_driver
+XNET CLK_TILE CLK_FB 0 tile_net cnet=1.5p
+Cwire_fb CLK_FB 0 3f
+
+* reference path
+XREP IN_REP REF VDD 0 replica_driver
+Cwire_ref REF 0 3f
+
+* detector and its loads
+VEN BPD_EN 0 {enable}
+XBPD REF CLK_FB BPD_EN LATE EARLY VDD VDD_FB 0 bpd
+XLL LATE 0 0 VDD VDD LATE_OUT sky130_fd_sc_hd__inv_1
+XLE EARLY 0 0 VDD VDD EARLY_OUT sky130_fd_sc_hd__inv_1
+Cwire_late LATE 0 5f
+Cwire_early EARLY 0 5f
+
+.control
+set num_threads=1
+save CLK_FB REF LATE EARLY VDD VDD_DRV
+
+* Loop state lives in shell variables, because every tran opens a new plot.
+
+* nominal shift, held to the sampling instant
+tran 2p 12n
+let vh = v(vdd)[0]/2
+let vdh = v(vdd_drv)[0]/2
+set vh = "$&vh"
+set vdh = "$&vdh"
+meas tran t_fb when v(clk_fb)=$vdh rise=1
+meas tran t_ref when v(ref)=$vh rise=1
+meas tran late_hold find v(late) at=11.8n
+meas tran early_hold find v(early) at=11.8n
+let skew_nominal = (t_fb - t_ref)*1e12
+let held = (late_hold gt vh) + 2*(early_hold gt vh)
+echo "skew_nominal_ps = $&skew_nominal"
+echo "decision_at_sample = $&held"
+
+* bisection on the shift, inside a 200 ps bracket
+let lo = -skew_nominal*1e-12 - 100e-12
+let hi = -skew_nominal*1e-12 + 100e-12
+set lo = "$&lo"
+set hi = "$&hi"
+set skew_lo = 0
+set skew_hi = 0
+set late_lo = 0
+set bracket_ok = 1
+set closest = 1e6
+set resolve_ps = 0
+set step = 0
+let step = 0
+
+while step lt 14
+  if step eq 0
+    let shift = $lo
+  end
+  if step eq 1
+    let shift = $hi
+  end
+  if step gt 1
+    let shift = ($lo + $hi)/2
+  end
+  set shift = "$&shift"
+  alterparam shift = $shift
+  reset
+  tran 2p 7n
+  let step = $step
+  let t_fb = -1
+  let t_ref = -1
+  let t_out = -1
+  meas tran t_fb when v(clk_fb)=$vdh rise=1
+  meas tran t_ref when v(ref)=$vh rise=1
+  meas tran late_v find v(late) at=6.9n
+  let skew = (t_fb - t_ref)*1e12
+  let is_late = late_v gt $vh
+  if is_late
+    meas tran t_out when v(late)=$vh rise=1
+  else
+    meas tran t_out when v(early)=$vh rise=1
+  end
+  let t_later = max(t_fb, t_ref)
+  let resolve = (t_out - t_later)*1e12
+  if step eq 0
+    set late_lo = "$&is_late"
+    set skew_lo = "$&skew"
+  end
+  if step eq 1
+    set skew_hi = "$&skew"
+    if is_late eq $late_lo
+      set bracket_ok = 0
+    end
+  end
+  if step gt 1
+    if is_late eq $late_lo
+      set lo = "$shift"
+      set skew_lo = "$&skew"
+    else
+      set hi = "$shift"
+      set skew_hi = "$&skew"
+    end
+  end
+  let distance = abs(skew - ($skew_lo + $skew_hi)/2)
+  if step gt 1
+    if distance lt $closest
+      set closest = "$&distance"
+      set resolve_ps = "$&resolve"
+    end
+  end
+  echo "step $&step skew_ps $&skew late $&is_late resolve_ps $&resolve"
+  let step = step + 1
+  set step = "$&step"
+end
+
+let offset = ($skew_lo + $skew_hi)/2
+echo "bracket_ok = $bracket_ok"
+echo "offset_ps = $&offset"
+echo "resolve_ps = $resolve_ps"
+
+* disabled detector must hold both outputs low
+alterparam shift = 0
+alterparam enable = 0
+reset
+tran 5p 7n
+meas tran late_off max v(late) from=1n to=7n
+meas tran early_off max v(early) from=1n to=7n
+let off_max = max(late_off, early_off)
+echo "disabled_max_v = $&off_max"
+.endc
+.end

@@ -1,0 +1,27 @@
+#!/usr/bin/env tclsh
+# Figures of one calibrate run, from the files its deck wrote in the run folder
+
+source [file join [file dirname [info script]] lib calibrate.tcl]
+
+if {$argc == 1} {
+    set folder [lindex $argv 0]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    puts stderr "calibrate_post: give the run folder, or set SIGNOFF_DIR"
+    exit 2
+}
+
+if {[catch {
+    set table [waves::read [file join $folder waves.txt]]
+    set finals [waves::read_final [file join $folder final.txt]]
+    set figures [calibrate::figures $table $finals]
+} message]} {
+    puts stderr "calibrate_post: $message"
+    exit 1
+}
+
+foreach name {locked residual_ps residual_sq_ps2 lock_cycles idd_locked_ua uncal_ps codes coarse_code fine_code} {
+    puts [format "%s = %.6g" $name [dict get $figures $name]]
+}
+puts "held skews (ps): [join [lmap skew [dict get $figures held_skews_ps] {format %.2f $skew}] {, }]"

@@ -1,0 +1,32 @@
+#!/usr/bin/env tclsh
+# Figures of one fine run, from the waveforms its deck wrote in the run folder
+
+source [file join [file dirname [info script]] lib paths.tcl]
+
+if {$argc == 1} {
+    set folder [lindex $argv 0]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    puts stderr "fine_post: give the run folder, or set SIGNOFF_DIR"
+    exit 2
+}
+
+if {[catch {
+    set table [waves::read [file join $folder waves.txt]]
+    set finals [waves::read_final [file join $folder final.txt]]
+    set half [expr {[waves::final_value $finals vdd] / 2.0}]
+    set times [waves::column $table time]
+    set input_edges [waves::crossings $times [waves::column $table clk_in] $half rise]
+    set output_edges [waves::crossings $times [waves::column $table fine_out] $half rise]
+    set delays [paths::delays [codes::fine_sequence] $input_edges $output_edges]
+    set figures [paths::fine_figures $delays]
+} message]} {
+    puts stderr "fine_post: $message"
+    exit 1
+}
+
+foreach name {max_step_ps min_step_ps range_ps} {
+    puts [format "%s = %.6g" $name [dict get $figures $name]]
+}
+puts "fine steps (ps, codes 0-1 to 30-31): [join [lmap step [dict get $figures steps_ps] {format %.2f $step}] { }]"

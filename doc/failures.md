@@ -1,0 +1,53 @@
+# Design failures
+
+Each entry is a failure met while designing the channel, with its cause and
+the fix that went in. Figures name the bench and corner that showed them.
+
+## Coarse DAC units ran at 4.5 times their current
+Cause: narrow-width effect. PMOS unit sources of W = 0.45 um mirrored a
+W = 5 um diode at about 4.5 times the intended ratio, so the DAC drew
+13.9 uA and the coarse step reached 80 ps (coarse sweep, tt).
+Fix: every mirror is built from unit fingers of one width (W = 1, L = 4), and
+the offset current uses W = 1, L = 2 fingers of two units each.
+
+## Fine step of 22 ps
+Cause: the limiters of the fine line sat on a 0.73 V bias line and carried
+about 20 uA, far from the intended starving current (fine sweep, tt).
+Fix: a local bias diode (W = 0.42, L = 4) fed with 2 uA sets the limiters'
+gate near 0.98 V.
+
+## Coarse line barely starved
+Cause: three foot fingers made a large foot-drain node. At turn-on its charge
+was shared with the starved node, which jumped close to the trip point, so a
+coarse code moved the delay by only 1.2 ps (coarse sweep, tt).
+Fix: one foot finger and one head finger per stage.
+
+## VSN kicked by the foot's source
+Cause: with the starving device next to the output, its source swing coupled
+44 mV into VSN through Cgs, and delays came out slow and non-monotonic.
+Fix: the switching device sits at the output and the starving device at the
+rail, so the starving gate never sees a swinging source.
+
+## Fine MSB under-weighted
+Cause: width-scaled varactors, and later a minimum-size bit inverter whose
+line bounced with the varactors' channel charge. The 15 to 16 step was 0.9 ps
+at tt and -0.9 ps at ff_hot (fine sweep).
+Fix: unit varactors for every bit, and bit inverters scaled with the bit's
+weight.
+
+## Tile far-end rise of 815 ps
+Cause: a two-stage tile driver could not charge the 1 pF net in time (replica
+deck, tt).
+Fix: a four-stage taper (NMOS 1, 6.72, 18 and 48 um, PMOS twice as wide),
+with stage 2 sized so that its 1/16 copy in the replica is a minimum device.
+
+## Detector input threshold off mid-swing
+Cause: at L = 0.3 um the first inverters' PMOS was too weak, and their
+thresholds sat 130 to 140 mV below mid-swing.
+Fix: L = 0.15 um.
+
+## Detector offset of -24 ps at tt
+Cause: the slow planted CLK_FB edge and the first inverter's own load made
+the tile-side stage 18 ps slower than the REF side (bpd bench, tt).
+Fix: a wider first inverter and minimum-size devices in the NOR behind it,
+giving -7.1 ps at tt. The slow corner is the next entry.
