@@ -4,18 +4,18 @@
 + BPD_EN LATE EARLY CLK_CTRL
 
 * input, bias
-Xinput CLK_IN BPD_EN clk_tile clk_replica CLK_CTRL VDD VSS clock_input
+Xinput CLK_IN BPD_EN path_in_tile path_in_replica CLK_CTRL VDD VSS clock_input
 Xbias IBIAS vbn VDD VSS bias
 
 * tile path
 Xdac_tile vbn COARSE4 COARSE3 COARSE2 COARSE1 COARSE0 vsn_tile vsp_tile VDD VSS coarse_dac
-Xcoarse_tile clk_tile coarse_out_tile vsn_tile vsp_tile VDD VSS coarse_line
+Xcoarse_tile path_in_tile coarse_out_tile vsn_tile vsp_tile VDD VSS coarse_line
 Xfine_tile coarse_out_tile fine_out_tile FINE4 FINE3 FINE2 FINE1 FINE0 vbn VDD VSS fine_line
 Xdriver fine_out_tile CLK_TILE VDD_DRV VSS tile_driver
 
 * replica path, codes tied to 16
 Xdac_replica vbn VDD VSS VSS VSS VSS vsn_replica vsp_replica VDD VSS coarse_dac
-Xcoarse_replica clk_replica coarse_out_replica vsn_replica vsp_replica VDD VSS coarse_line
+Xcoarse_replica path_in_replica coarse_out_replica vsn_replica vsp_replica VDD VSS coarse_line
 Xfine_replica coarse_out_replica fine_out_replica VDD VSS VSS VSS VSS vbn VDD VSS fine_line
 Xreplica fine_out_replica ref VDD VSS replica_driver
 
@@ -24,8 +24,8 @@ Xbpd ref CLK_FB BPD_EN LATE EARLY VDD VDD_FB VSS bpd
 
 * estimated wire loads
 Cwire_vbn vbn VSS 20f
-Cwire_clk_tile clk_tile VSS 4f
-Cwire_clk_replica clk_replica VSS 4f
+Cwire_path_in_tile path_in_tile VSS 4f
+Cwire_path_in_replica path_in_replica VSS 4f
 Cwire_clk_fb CLK_FB VSS 5f
 Cwire_late LATE VSS 3f
 Cwire_early EARLY VSS 3f

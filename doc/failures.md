@@ -51,3 +51,22 @@ Cause: the slow planted CLK_FB edge and the first inverter's own load made
 the tile-side stage 18 ps slower than the REF side (bpd bench, tt).
 Fix: a wider first inverter and minimum-size devices in the NOR behind it,
 giving -7.1 ps at tt. The slow corner is the next entry.
+
+## Tile path dead at the top level
+Cause: the top level named the clock input's tile-side output clk_tile, and
+SPICE names are not case-sensitive, so that net was the CLK_TILE port. The
+clock input's buffer drove the tile net, and the tile path never switched
+(range bench, tt: no CLK_FB edge).
+Fix: the internal nets are path_in_tile and path_in_replica.
+
+## Coarse DAC settled for a microsecond after power-up
+Cause: the PMOS gate line of the DAC units carried about 3 pF of gate
+capacitance and was pulled down by only 0.4 uA. While VDD ramped, the gate
+line rode up with it, and afterwards VSN drifted for over 500 ns, so the coarse
+line stopped switching for a few hundred nanoseconds (calibrate bench, tt,
+supply ramp).
+Fix: the reference runs at the full 2 uA into a 45-finger diode, and every
+source on the gate line is a W = 0.42, L = 0.5 finger, so the line settles to
+0.5 ps of delay within 120 ns of the end of the ramp (coarse path alone, tt).
+The offset is built from single fingers too, because double-width fingers
+gave much less than two units.
