@@ -70,3 +70,22 @@ source on the gate line is a W = 0.42, L = 0.5 finger, so the line settles to
 0.5 ps of delay within 120 ns of the end of the ramp (coarse path alone, tt).
 The offset is built from single fingers too, because double-width fingers
 gave much less than two units.
+
+## Detector offset of -31.8 ps at ss_cold
+Cause: at 1.52 V and 0 C a standard-Vt tile-side first inverter barely
+overdrives its threshold, so its delay on the slow planted CLK_FB edge grew
+far more than the REF side's (bpd bench, ss_cold).
+Fix: low-Vt first inverters on both sides (NMOS 2/0.15, PMOS 5.5/0.35), whose
+thresholds stay within 45 mV of their own mid-swing at every corner. The
+offset is -23.4 ps at ss_cold with this fix, which is still over the 15 ps of
+the detector's own row (bpd_offset, a stretch row), and the residual at
+ss_cold is close to its 30 ps limit.
+
+## Fine half range short of the coarse step at ff_hot
+Cause: the coarse step at ff_hot came out at 45 ps, 1.35 times the typical
+one, against about 1.2 times in the budget, while the starved fine step stayed
+near 3.1 ps. Fifteen fine steps covered only 0.96 of the largest coarse step
+(range bench, ff_hot).
+Fix: the fine limiters were narrowed from 4 to 3.3 um and the unit varactors
+widened from 0.42 to 0.5 um, so the fine step is about 3.7 to 4.3 ps over
+the corners. The cause of the larger coarse spread at ff_hot is not found yet.
