@@ -3,14 +3,7 @@
 
 source [file join [file dirname [info script]] lib paths.tcl]
 
-if {$argc == 1} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    puts stderr "range_post: give the run folder, or set SIGNOFF_DIR"
-    exit 2
-}
+set folder [waves::run_folder range_post $argv]
 
 if {[catch {
     set table [waves::read [file join $folder waves.txt]]

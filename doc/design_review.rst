@@ -121,6 +121,11 @@ that covers it now.
      - Open: the model is not built yet, and the rule stands in its pending
        entry.
 
+Each row's figures at every corner, from the last CI run, are in the
+README's results table. Of the rows above, the mismatch run (residual_mismatch)
+is not met yet, and R5's transistor run and S2's and S3's model runs wait for
+parts that are not built.
+
 Cases that held up under review: the sampling window and code update timing
 at both code extremes, metastability at lock, the 38-cycle worst-case
 search, headroom at 1.62 V, and the coarse curve's range with an offset of

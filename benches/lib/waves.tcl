@@ -157,6 +157,18 @@ proc waves::nearest {edges time} {
     return $best
 }
 
+# Run folder of a post script: its one argument, or SIGNOFF_DIR
+proc waves::run_folder {script arguments} {
+    if {[llength $arguments] == 1} {
+        return [lindex $arguments 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return $::env(SIGNOFF_DIR)
+    }
+    puts stderr "$script: give the run folder, or set SIGNOFF_DIR"
+    exit 2
+}
+
 # Key-value lines "final NAME VALUE" written by a deck's echo
 proc waves::read_final {path} {
     if {![file readable $path]} {

@@ -1,0 +1,30 @@
+# The post scripts refuse a missing or garbled run folder
+
+namespace eval posts_tests {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+proc posts_tests::run {script folder} {
+    variable root
+    return [catch {exec tclsh [file join $root benches $script] $folder 2>@1} output]
+}
+
+proc posts_tests::test_missing_folder_fails {} {
+    foreach script {calibrate_post.tcl range_post.tcl fine_post.tcl} {
+        if {![run $script /nonexistent/run]} {
+            error "$script passed on a missing run folder"
+        }
+    }
+}
+
+proc posts_tests::test_garbled_folder_fails {} {
+    variable root
+    set folder [file join $root tests cases garbled_run]
+    foreach script {calibrate_post.tcl range_post.tcl fine_post.tcl} {
+        if {![run $script $folder]} {
+            error "$script passed on a garbled run folder"
+        }
+    }
+}
+
+testing::run_namespace posts_tests

@@ -89,3 +89,18 @@ near 3.1 ps. Fifteen fine steps covered only 0.96 of the largest coarse step
 Fix: the fine limiters were narrowed from 4 to 3.3 um and the unit varactors
 widened from 0.42 to 0.5 um, so the fine step is about 3.7 to 4.3 ps over
 the corners. The cause of the larger coarse spread at ff_hot is not found yet.
+
+## Two mismatch samples beyond the correction range
+Cause: the two paths' delays rest on small starving mirrors. The DAC's
+diode and units are W = 0.42, L = 0.5 PMOS in weak inversion, and the coarse
+line's heads, feet and the VSP copy are single W = 1, L = 1 devices, so one
+path's starving current differs from the other's by several percent. That
+moves a 3 ns path by hundreds of picoseconds: the uncalibrated skew of the
+eight samples at tt spread from -668 to +370 ps against +70 ps for the
+nominal sample, and samples 5 and 6 (-505 and -668 ps) ended at codes 31/31
+with the range flag set (calibrate bench, tt, mismatch run, schematic).
+Fix: not made yet. The estimate says the VSP chain and the DAC's reference
+ratio dominate. Both need about sixteen times the gate area, or strong
+inversion at a higher current, to bring the path mismatch under 80 ps at one
+sigma, and the DAC's gate line must still settle within the reset time. The
+row stays open in the pending list.
