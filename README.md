@@ -63,10 +63,10 @@ resolves in 509, 1134 and 379 ps at its smallest tested time difference (bpd,
 resolve_ps). The early tile at ff_hot starts 45 ps early and locks at coarse
 18, fine 8 in 16 cycles.
 
-The whole of `.ci/run` took 1298 s of wall time on 8 cores (105 CPU
-minutes). The longest bench is a calibrate run that does not lock and runs all
-104 cycles (tt mismatch samples 5 and 6, about 940 s each, from the run
-folder's file times). A calibrate run that locks takes 200 to 320 s.
+The whole of `.ci/run` took 934 s of wall time on 8 cores (81 CPU minutes
+in all). The longest bench is a calibrate run that does not lock and so runs
+all 104 cycles (tt mismatch sample 5, 715 s from the run folder's file times,
+on a core of its own). A calibrate run that locks takes 160 to 245 s.
 
 ## Getting started
 

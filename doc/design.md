@@ -55,5 +55,11 @@ at every corner.
 The detector's decision point moves with the edge rate of CLK_FB. The planted
 CLK_FB edge is slower than REF and rides on a supply 100 mV lower, so at the
 slow corner the tile-side first inverter is about 20 ps slower than the REF
-side and the channel locks with the tile early by that amount. The bpd bench
-prints this as offset_ps at every corner.
+side, and the channel locks with the tile 28 ps early (calibrate bench,
+ss_cold). The bpd bench prints the decision point as offset_ps at every
+corner.
+
+The two paths also share no devices, and their small starving mirrors
+mismatch. In the mismatch run at tt the uncalibrated skew spreads over several
+hundred picoseconds, and two of eight samples end beyond the correction range.
+Closing that is the next step for the schematic.

@@ -77,9 +77,11 @@ overdrives its threshold, so its delay on the slow planted CLK_FB edge grew
 far more than the REF side's (bpd bench, ss_cold).
 Fix: low-Vt first inverters on both sides (NMOS 2/0.15, PMOS 5.5/0.35), whose
 thresholds stay within 45 mV of their own mid-swing at every corner. The
-offset is -23.4 ps at ss_cold with this fix, which is still over the 15 ps of
-the detector's own row (bpd_offset, a stretch row), and the residual at
-ss_cold is close to its 30 ps limit.
+offset was -23.4 ps at ss_cold with this fix. Once the replica's far-end
+capacitor was trimmed for the detector's measured input (15.6 fF instead of
+the 10 fF first assumed) it became -28.1 ps (bpd bench, ss_cold), still over
+the 15 ps of the detector's own stretch row, and the residual at ss_cold is
+28.3 ps against its 30 ps limit (calibrate bench, ss_cold).
 
 ## Fine half range short of the coarse step at ff_hot
 Cause: the coarse step at ff_hot came out at 45 ps, 1.35 times the typical
@@ -87,8 +89,8 @@ one, against about 1.2 times in the budget, while the starved fine step stayed
 near 3.1 ps. Fifteen fine steps covered only 0.96 of the largest coarse step
 (range bench, ff_hot).
 Fix: the fine limiters were narrowed from 4 to 3.3 um and the unit varactors
-widened from 0.42 to 0.5 um, so the fine step is about 3.7 to 4.3 ps over
-the corners. The cause of the larger coarse spread at ff_hot is not found yet.
+widened from 0.42 to 0.5 um, so the fine step is 3.6 to 4.4 ps over the
+corners and fine_half_to_coarse is 1.16 at ff_hot (fine and range benches). The cause of the larger coarse spread at ff_hot is not found yet.
 
 ## Two mismatch samples beyond the correction range
 Cause: the two paths' delays rest on small starving mirrors. The DAC's
