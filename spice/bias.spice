@@ -1,6 +1,6 @@
 .subckt bias IBIAS VBN VDD VSS
 
-* reference diode, ten matched fingers
+* reference diode, ten fingers
 * L=4 for mirror accuracy; 20 um total sets about 0.1 uA per um at 2 uA
 XDIODE IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10 $ ten fingers, L=4 for matching
 

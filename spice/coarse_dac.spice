@@ -1,5 +1,9 @@
 .subckt coarse_dac VBN D4 D3 D2 D1 D0 VSN VSP VDD VSS
 
+* A group of unit fingers is one instance with m and mult equal. It draws its
+* mismatch once, with the sigma of the group's whole area, and costs one
+* device evaluation instead of dozens.
+
 * PMOS reference from VBN
 * 10 bias fingers, so 2 uA. The reference sets how fast VBP settles after
 * power-up (its gate line carries every unit), so it runs at the full IBIAS.

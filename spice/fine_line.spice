@@ -25,6 +25,7 @@ XSP1 A IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 XSN1 A IN FT1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch pair, light self load
 XLIM1 FT1 VFN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ limiter, sets the step as C V / I
 * unit varactors, channel tied to the inverted bit so a set bit inverts them
+* (a bit's units are one instance with m and mult equal)
 XVAR1_0_0 FB0 A FB0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit varactor
 XVAR1_1 FB1 A FB1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ unit varactor
 XVAR1_2 FB2 A FB2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ unit varactor

@@ -39,7 +39,7 @@ proc waves_tests::test_reads_a_table {} {
 
 proc waves_tests::test_garbled_table_fails {} {
     variable cases
-    testing::expect_error {waves::read [file join $waves_tests::cases waves_garbled.txt]} "*not a number*" garbled
+    testing::expect_error {waves::read [file join $waves_tests::cases garbled_run waves.txt]} "*not a number*" garbled
     testing::expect_error {waves::read [file join $waves_tests::cases waves_short_row.txt]} "*fields*" "short row"
     testing::expect_error {waves::read [file join $waves_tests::cases no_such_file.txt]} "*no file*" missing
 }
