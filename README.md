@@ -63,10 +63,11 @@ resolves in 509, 1134 and 379 ps at its smallest tested time difference (bpd,
 resolve_ps). The early tile at ff_hot starts 45 ps early and locks at coarse
 18, fine 8 in 16 cycles.
 
-The whole of `.ci/run` took 934 s of wall time on 8 cores (81 CPU minutes
+The whole of `.ci/run` took 1345 s of wall time on 8 cores (113 CPU minutes
 in all). The longest bench is a calibrate run that does not lock and so runs
-all 104 cycles (tt mismatch sample 5, 715 s from the run folder's file times,
-on a core of its own). A calibrate run that locks takes 160 to 245 s.
+all 104 cycles (tt mismatch sample 5, 1029 s from the run folder's file
+times). A calibrate run that locks takes 226 to 366 s. These times vary with
+the machine's load from run to run; the figures do not.
 
 ## Getting started
 
