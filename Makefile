@@ -9,7 +9,7 @@ COSIM := build/cosim/deskew_ctrl_cosim.so
 SYNTH_RTL := rtl/deskew_ctrl.sv rtl/updown_counter.sv
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all cosim synth calibrate calibrate_early range fine bpd codes test signoff clean
+.PHONY: all cosim synth calibrate calibrate_early calibrate_mismatch range fine bpd codes test signoff clean
 
 all: cosim synth
 
@@ -37,12 +37,18 @@ build/synth/deskew_ctrl.v: $(SYNTH_RTL)
 		opt_clean; check -assert; select -assert-none t:*__dl*; stat -liberty $(LIBERTY); \
 		write_verilog -noattr $@"
 
-# One bench at one corner, while designing
+# One bench at one corner, nominal sample only, while designing
 calibrate calibrate_early: $(COSIM)
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, about 5 CPU minutes"
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 range fine bpd:
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# The eight fixed-seed mismatch samples of calibrate at typical, side by side
+calibrate_mismatch: $(COSIM)
+	@echo "$@: eight mismatch samples at tt, about 40 CPU minutes"
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 8
 
 codes:
 	tclsh benches/make_codes.tcl
