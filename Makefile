@@ -7,11 +7,14 @@ RTL := rtl/deskew_ctrl_cosim.v rtl/deskew_ctrl.sv rtl/updown_counter.sv
 COSIM := build/cosim/deskew_ctrl_cosim.so
 
 SYNTH_RTL := rtl/deskew_ctrl.sv rtl/updown_counter.sv
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+PYTHON_EXE ?= python3
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all cosim synth calibrate calibrate_early calibrate_mismatch range fine bpd codes test signoff clean
+.PHONY: all cosim synth layout layout_png calibrate calibrate_early calibrate_mismatch range fine bpd codes test signoff clean
 
-all: cosim synth
+all: cosim synth layout
 
 # Verilated controller for d_cosim
 cosim: $(COSIM)
@@ -36,6 +39,21 @@ build/synth/deskew_ctrl.v: $(SYNTH_RTL)
 		dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; abc -liberty $(LIBERTY) -dont_use *lpflow*; \
 		opt_clean; check -assert; select -assert-none t:*__dl*; stat -liberty $(LIBERTY); \
 		write_verilog -noattr $@"
+
+# Drawn blocks: each layout/CELL.tcl draws CELL with the kit's device
+# generators and writes build/layout/CELL.gds
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null \
+		|| { tail -40 build/layout/$*.log; exit 1; }
+	@test -f $@ || { tail -40 build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1; }
+
+# Committed pictures of the drawn blocks
+layout_png: $(LAYOUTS)
+	for gds in $(LAYOUTS); do \
+		$(PYTHON_EXE) layout/render_png.py $$gds doc/layout_$$(basename $$gds .gds).png || exit 1; done
 
 # One bench at one corner, nominal sample only, while designing
 calibrate calibrate_early: $(COSIM)
