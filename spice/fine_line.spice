@@ -49,5 +49,4 @@ XVAR2_4 FB4 B FB4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 * output inverter
 XOP OUT B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the driver's first stage
 XON OUT B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the driver's first stage
-Cwire_vfn VFN VSS 2f
 .ends fine_line
