@@ -143,16 +143,22 @@ proc measure {name} {
     return [list [expr {$gx2 - $gx1}] [expr {$gy2 - $gy1}] [expr {$py1 - $gy2}] [expr {$gy1 - $py2}]]
 }
 
-# Place a row device with its gate pad edge at y, starting at x; returns
-# the pads and the x where the next device may start. Short devices take
-# their gate via 0.6 um left of the source so that it clears the source's
-# own drop.
+# Row devices: a short device takes its gate via 0.6 um left of its source
+# so that the via clears the source's own drop
+proc left_margin {length} {
+    return [expr {$length < 1.0 ? 0.145 + 0.6 + 0.19 : 0.29}]
+}
+
+proc footprint {length} {
+    return [expr {[left_margin $length] + $length + 0.29 + 0.05 + 0.6}]
+}
+
+# Place a row device with its gate pad edge at y, starting at x
 proc place {name x y edge} {
     lassign [measure $name] length width above below
-    set left [expr {$length < 1.0 ? 0.145 + 0.6 + 0.19 : 0.29}]
     set gy [expr {$edge eq "top" ? $y - 0.23 - $above - $width : $y + 0.23 + $below}]
-    set pins [put $name [expr {$x + $left}] $gy]
-    return [list $pins [expr {$x + $left + $length + 0.29 + 0.05 + 0.6}]]
+    set pins [put $name [expr {$x + [left_margin $length]}] $gy]
+    return [list $pins [expr {$x + [footprint $length]}]]
 }
 
 proc center {r} {
@@ -167,7 +173,7 @@ box 0 0 0 0
 # Every net runs on its own metal3 track. NMOS pins rise to their track on
 # metal2 and PMOS pins drop to theirs on metal4, so the two never cross.
 
-set tracks {B M OUT FT2 IN VBN VFN FB0 FB1 FB2 FB3 FB4 F0 F1 F2 F3 F4 VFP FT1 A}
+set tracks {VFN VBN VFP FT1 FT2 B M OUT IN F0 F1 FB0 FB1 FB2 FB3 FB4 F2 F3 F4 A}
 set pitch 0.8
 foreach net $tracks {
     set track_y($net) [expr {[lsearch $tracks $net] * $pitch}]
@@ -187,17 +193,17 @@ set nmos_edge [expr {$channel_bottom - 0.9}]
 set nmos {
     XFREF1 2 4 VFP VBN VSS   XFREF2 2 4 VFP VBN VSS   XFREF3 2 4 VFP VBN VSS
     XFREF4 2 4 VFP VBN VSS   XFREF5 2 4 VFP VBN VSS   XFND 0.42 4 VFN VFN VSS
+    XLIM1 3.3 0.15 FT1 VFN VSS   XSN1 0.84 0.15 A IN FT1   XMN 0.42 0.15 M A VSS
+    XLIM2 3.3 0.15 FT2 VFN VSS   XSN2 0.84 0.15 B M FT2   XON 0.84 0.15 OUT B VSS
     XINVN4 6.72 0.15 FB4 F4 VSS   XINVN3 3.36 0.15 FB3 F3 VSS   XINVN2 1.68 0.15 FB2 F2 VSS
     XINVN1 0.84 0.15 FB1 F1 VSS   XINVN0 0.42 0.15 FB0 F0 VSS
-    XSN1 0.84 0.15 A IN FT1   XLIM1 3.3 0.15 FT1 VFN VSS   XMN 0.42 0.15 M A VSS
-    XSN2 0.84 0.15 B M FT2   XLIM2 3.3 0.15 FT2 VFN VSS   XON 0.84 0.15 OUT B VSS
 }
 set x 0
 set nmos_bottom $nmos_edge
 set rail_pins {}
 foreach {instance w l drain gate source} $nmos {
+    set start($instance) $x
     lassign [place [device_cell nfet $w $l top] $x $nmos_edge top] pins x
-    set pins_of($instance) $pins
     foreach {pin net} [list D $drain S $source] {
         lassign [dict get $pins $pin] x1 y1 x2 y2
         set nmos_bottom [expr {min($nmos_bottom, $y1)}]
@@ -237,16 +243,21 @@ foreach pin $rail_pins {
 set pmos_edge [expr {$channel_top + 0.9}]
 set pmos {
     XFPD 0.42 4 VFP VFP   XFPM1 0.42 4 VFN VFP   XFPM2 0.42 4 VFN VFP
+    XSP1 0.84 0.15 A IN   XMP 0.84 0.15 M A   XSP2 0.84 0.15 B M   XOP 1.68 0.15 OUT B
     XINVP4 6.72 0.15 FB4 F4   XINVP3 3.36 0.15 FB3 F3   XINVP2 1.68 0.15 FB2 F2
     XINVP1 0.84 0.15 FB1 F1   XINVP0 0.42 0.15 FB0 F0
-    XSP1 0.84 0.15 A IN   XMP 0.84 0.15 M A   XSP2 0.84 0.15 B M   XOP 1.68 0.15 OUT B
 }
+# The stage and the bit inverter groups start over their NMOS halves, which
+# keeps the code lines and the switching nodes out of the bias region
+array set partner {XSP1 XSN1 XINVP4 XINVN4}
 set x 0
 set pmos_top $pmos_edge
 set rail_pins {}
 foreach {instance w l drain gate} $pmos {
+    if {[info exists partner($instance)]} {
+        set x [expr {max($x, $start($partner($instance)))}]
+    }
     lassign [place [device_cell pfet $w $l bottom] $x $pmos_edge bottom] pins x
-    set pins_of($instance) $pins
     lassign [dict get $pins S] x1 y1 x2 y2
     lappend rail_pins [list $x1 $y2 $x2]
     set pmos_top [expr {max($pmos_top, $y2)}]
@@ -380,7 +391,8 @@ rect metal1 $strap_x [expr {$vss_rail + 0.12}] [expr {$strap_x + 0.4}] [expr {$a
 
 foreach net $tracks {
     set xs [lsort -real $track_x($net)]
-    rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$track_y($net) - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$track_y($net) + 0.2}]
+    set x2 [expr {max([lindex $xs end], [lindex $xs 0] + 0.4)}]
+    rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$track_y($net) - 0.2}] [expr {$x2 + 0.2}] [expr {$track_y($net) + 0.2}]
     set label_x [lindex $xs 0]
     if {$net in {IN OUT F4 F3 F2 F1 F0 VBN}} {
         port_label $net metal3 $label_x [expr {$track_y($net) - 0.2}] [expr {$label_x + 0.2}] [expr {$track_y($net) + 0.2}]
