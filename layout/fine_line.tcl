@@ -161,11 +161,6 @@ proc place {name x y edge} {
     return [list $pins [expr {$x + [footprint $length]}]]
 }
 
-proc center {r} {
-    lassign $r x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
 load fine_line
 box 0 0 0 0
 
@@ -355,12 +350,14 @@ foreach {node edge shift connector} [list A bottom 0 1.2 B top [expr {$unit_pitc
         rect metal2 [expr {$xc - 0.16}] [expr {min($strap_y, $drop_end)}] [expr {$xc + 0.16}] [expr {max($strap_y, $drop_end)}]
         via2 $xc $track_y(FB$bit)
         reach FB$bit $xc
-        lassign [dict get $pins G] - y1 x2 y2
+        lassign [dict get $pins G] - line_y1 x2 line_y2
         set line_x2 [expr {max($line_x2, $x2)}]
     }
-    rect metal1 [expr {$line_x1 - 0.16}] $y1 $line_x2 $y2
-    via1 $line_x1 [expr {($y1 + $y2) / 2.0}]
-    set node_y [expr {($y1 + $y2) / 2.0}]
+
+    # Gate line along the row, then down or up to the node's track
+    rect metal1 [expr {$line_x1 - 0.16}] $line_y1 $line_x2 $line_y2
+    set node_y [expr {($line_y1 + $line_y2) / 2.0}]
+    via1 $line_x1 $node_y
     rect metal2 [expr {$line_x1 - 0.16}] [expr {min($node_y, $track_y($node))}] [expr {$line_x1 + 0.16}] [expr {max($node_y, $track_y($node))}]
     via2 $line_x1 $track_y($node)
     reach $node $line_x1
