@@ -56,15 +56,15 @@ layout_png: $(LAYOUTS)
 		$(PYTHON_EXE) layout/render_png.py $$gds doc/layout_$$(basename $$gds .gds).png || exit 1; done
 
 # One bench at one corner, nominal sample only, while designing
-calibrate calibrate_early: $(COSIM)
+calibrate calibrate_early: $(COSIM) $(LAYOUTS)
 	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, about 5 CPU minutes"
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-range fine bpd:
+range fine bpd: $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # The eight fixed-seed mismatch samples of calibrate at typical, side by side
-calibrate_mismatch: $(COSIM)
+calibrate_mismatch: $(COSIM) $(LAYOUTS)
 	@echo "$@: eight mismatch samples at tt, about 40 CPU minutes"
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 8
 
@@ -74,7 +74,7 @@ codes:
 test:
 	tclsh tests/run_tests.tcl
 
-signoff: $(COSIM)
+signoff: $(COSIM) $(LAYOUTS)
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
