@@ -12,7 +12,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 PYTHON_EXE ?= python3
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all cosim synth layout layout_png calibrate calibrate_early calibrate_mismatch range fine bpd codes test signoff clean
+.PHONY: all cosim synth layout layout_png calibrate calibrate_early calibrate_mismatch paths_mismatch range fine bpd paths codes test signoff clean
 
 all: cosim synth layout
 
@@ -60,8 +60,13 @@ calibrate calibrate_early: $(COSIM)
 	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, about 5 CPU minutes"
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-range fine bpd:
+range fine bpd paths:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# Tile path against replica path at mid-code over 100 fixed-seed samples
+paths_mismatch:
+	@echo "$@: 100 mismatch samples of the paths bench at tt, about 30 CPU minutes"
+	$(SIGNOFF) sim $(CONFIG) paths --corner tt --samples 100
 
 # The eight fixed-seed mismatch samples of calibrate at typical, side by side
 calibrate_mismatch: $(COSIM)

@@ -14,8 +14,8 @@ IBIAS bias_supply ibias 2u
 * source: the coarse line at mid-code
 VCLK clk_source 0 pulse(0 {vdd} 0.95n 100p 100p 9.9n 20n)
 Xclk clk_source 0 0 vdig vdig clk_in sky130_fd_sc_hd__buf_2
-Xbias ibias vbn vdd 0 bias
-Xdac vbn vdd 0 0 0 0 vsn vsp vdd 0 coarse_dac
+Xbias ibias vbn vbp vdd 0 bias
+Xdac vbp vdd 0 0 0 0 vsn vsp vdd 0 coarse_dac
 Xcoarse clk_in fine_in vsn vsp vdd 0 coarse_line
 
 * fine codes from the table, through kit buffers

@@ -1,16 +1,9 @@
-.subckt coarse_dac VBN D4 D3 D2 D1 D0 VSN VSP VDD VSS
+.subckt coarse_dac VBP D4 D3 D2 D1 D0 VSN VSP VDD VSS
 
 * A group of unit fingers is one instance with m and mult equal. It draws its
 * mismatch once, with the sigma of the group's whole area, and costs one
 * device evaluation instead of dozens.
 
-* PMOS reference from VBN
-* 10 bias fingers, so 2 uA. The reference sets how fast VBP settles after
-* power-up (its gate line carries every unit), so it runs at the full IBIAS.
-XREF VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10 $ ten bias fingers, 2 uA
-* diode of 45 unit fingers, so each unit takes 1/45 of the reference
-XREFD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=45 mult=45 $ 45 fingers, so a unit takes 1/45
-Cwire_vbp VBP VSS 5f
 
 * bit inverters for the steering pairs
 XINVN0 DB0 D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
@@ -25,44 +18,48 @@ XINVN4 DB4 D4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XINVP4 DB4 D4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 
 * bit 0: 1 unit source, steered to VSN when low, to the dump when high
-XU0_0 S0 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit fingers, the diode's geometry
+XU0_0 S0 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit fingers, the reference diode's geometry
 XSWO0 VSN D0 S0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum steering switch
 XSWD0 DUMP DB0 S0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum steering switch
 
 * bit 1: 2 unit sources, steered to VSN when low, to the dump when high
-XU1 S1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ unit fingers, the diode's geometry
+XU1 S1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ unit fingers, the reference diode's geometry
 XSWO1 VSN D1 S1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum steering switch
 XSWD1 DUMP DB1 S1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum steering switch
 
 * bit 2: 4 unit sources, steered to VSN when low, to the dump when high
-XU2 S2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ unit fingers, the diode's geometry
+XU2 S2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ unit fingers, the reference diode's geometry
 XSWO2 VSN D2 S2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum steering switch
 XSWD2 DUMP DB2 S2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum steering switch
 
 * bit 3: 8 unit sources, steered to VSN when low, to the dump when high
-XU3 S3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ unit fingers, the diode's geometry
+XU3 S3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ unit fingers, the reference diode's geometry
 XSWO3 VSN D3 S3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum steering switch
 XSWD3 DUMP DB3 S3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum steering switch
 
 * bit 4: 16 unit sources, steered to VSN when low, to the dump when high
-XU4 S4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16 $ unit fingers, the diode's geometry
+XU4 S4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16 $ unit fingers, the reference diode's geometry
 XSWO4 VSN D4 S4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum steering switch
 XSWD4 DUMP DB4 S4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum steering switch
 
-* offset of 100 unit fingers. Narrow PMOS do not scale with width here, so
-* every source on VBP has the diode's exact geometry.
-XOFF SOFF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=100 mult=100 $ 100 offset units
+* offset of 80 unit fingers. Narrow PMOS do not scale with width here, so
+* every source on VBP has the diode's exact geometry. With 80 units the
+* largest coarse step is about 1.4 times the smallest.
+XOFF SOFF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=80 mult=80 $ 80 offset units
 * always-on switch, so the offset sees the same drain drop as the bits
 XSWOFF VSN VSS SOFF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the steering switches' drop
 
 * NMOS starving line and its dump twin, so steering keeps every node still
-* four fingers, so each matched foot or copy finger takes a quarter
-XVSND VSN VSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ four fingers, one a foot
-XDUMPD DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ twin of the VSN diode
+* One finger, the feet's geometry, so each foot takes the whole current. At
+* about 5 uA a W/L of 1/4 is in strong inversion (gm/I near 5), which keeps the
+* feet's mismatch low, and the line's modest area keeps its time constant near
+* 6 ns.
+XVSND VSN VSN VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=4.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ one finger, a foot's twin
+XDUMPD DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=4.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ twin of the VSN diode
 Cwire_vsn VSN VSS 5f
 
-* quarter-scale copy for the PMOS starving line
-XVSPM VSP VSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one VSN finger, a quarter of the current
-XVSPD0 VSP VSP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the coarse line's head geometry
+* half-scale copy for the PMOS starving line, halved again by the diode
+XVSPM VSP VSN VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4.4 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ half a VSN finger, half of the current
+XVSPD0 VSP VSP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ two head fingers, so a head takes a quarter
 Cwire_vsp VSP VSS 5f
 .ends coarse_dac
