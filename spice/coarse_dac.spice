@@ -58,8 +58,8 @@ XVSND VSN VSN VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=4.4 ad=0.319 as=0.319 pd=2
 XDUMPD DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=4.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ twin of the VSN diode
 Cwire_vsn VSN VSS 5f
 
-* half-scale copy for the PMOS starving line, halved again by the diode
-XVSPM VSP VSN VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4.4 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ half a VSN finger, half of the current
-XVSPD0 VSP VSP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ two head fingers, so a head takes a quarter
+* reduced copy for the PMOS starving line, so the heads run near 1.5 uA
+XVSPM VSP VSN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a third of a VSN finger's W/L
+XVSPD0 VSP VSP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the coarse line's head geometry
 Cwire_vsp VSP VSS 5f
 .ends coarse_dac
