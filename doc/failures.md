@@ -93,16 +93,66 @@ widened from 0.42 to 0.5 um, so the fine step is 3.6 to 4.4 ps over the
 corners and fine_half_to_coarse is 1.16 at ff_hot (fine and range benches). The cause of the larger coarse spread at ff_hot is not found yet.
 
 ## Two mismatch samples beyond the correction range
-Cause: the two paths' delays rest on small starving mirrors. The DAC's
-diode and units are W = 0.42, L = 0.5 PMOS in weak inversion, and the coarse
-line's heads, feet and the VSP copy are single W = 1, L = 1 devices, so one
-path's starving current differs from the other's by several percent. That
-moves a 3 ns path by hundreds of picoseconds: the uncalibrated skew of the
-eight samples at tt spread from -668 to +370 ps against +70 ps for the
-nominal sample, and samples 5 and 6 (-505 and -668 ps) ended at codes 31/31
-with the range flag set (calibrate bench, tt, mismatch run, schematic).
-Fix: not made yet. The estimate says the VSP chain and the DAC's reference
-ratio dominate. Both need about sixteen times the gate area, or strong
-inversion at a higher current, to bring the path mismatch under 80 ps at one
-sigma, and the DAC's gate line must still settle within the reset time. The
-row stays open in the pending list.
+Cause: the two paths' delays rested on small starving mirrors. The DAC's
+reference diode and units were W = 0.42, L = 0.5 PMOS in weak inversion, each
+DAC had its own reference, and the coarse line's feet and the VSN diode were
+single W = 1, L = 1 devices. The uncalibrated skew of the eight samples at tt
+spread from -668 to +370 ps, and samples 5 and 6 ended at codes 31/31 with the
+range flag set (calibrate bench, tt, mismatch run, schematic). The paths bench
+gave about 190 ps at one sigma (tt, 12 samples, schematic).
+Fix: one PMOS reference for both DACs, longer units, feet in strong inversion
+with steered drains, longer restoring inverters and two starved stages. The
+entries below are the steps on the way.
+
+## Shared reference alone left the feet to dominate
+Cause: with the reference shared and the units at L = 2 the paths bench still
+spread by about 330 ps at one sigma (tt, 12 samples, schematic). A coarse path
+alone, with two lines on one DAC, showed that the feet and the restoring
+inverters behind the starved nodes gave most of it. This PDK scales the
+threshold mismatch of a minimum NMOS by about four, so the restoring inverter's
+trip point moved by tens of mV on a node that falls at 0.6 mV/ps.
+Fix: feet and VSN diode in strong inversion, restoring inverters at L = 0.5
+(NMOS) and L = 0.3 (PMOS).
+
+## Long feet stopped starving the line
+Cause: feet of W = 0.6, L = 6 idle with their drain at ground, where half of
+their channel charge sits on the drain. At turn-on that charge pulled the
+starved node down at once, the coarse line ran at 1 ns instead of 3 ns, and a
+coarse code moved the delay by 2 ps (range bench, tt, schematic).
+Fix: a PMOS steering switch in each starved stage holds the foot's drain at
+VDD and keeps the foot current flowing while the stage input is low, so the
+foot is saturated when the switch pair hands the current to the starved node.
+
+## Slow VSN line skewed the fine half range
+Cause: with the VSN diode and feet at W = 1.4, L = 5.6 the line settled with a
+time constant near 10 ns. The range bench measured mid-code two cycles after a
+jump from code 31, still 20 ps long, and fine_half_to_coarse read 0.91 at
+ff_hot (range bench, schematic).
+Fix: W = 1.1, L = 4.4 for the diode and feet, with a time constant near 6 ns.
+fine_half_to_coarse is 1.39 at ff_hot (range bench, schematic fine line).
+
+## Path mismatch on the edge of its row
+Cause: with an offset of 130 units and a starved delay of 3.9 ns the paths
+bench gave 184 ps at three sigma plus a 16 ps mean, 200.2 ps against the
+200 ps row (tt, 30 samples, schematic). Mismatch in picoseconds grows with the
+starved delay.
+Fix: an offset of 80 units with a 54 nA unit and feet at the diode's full
+current, which keeps the coarse step near 33 ps with a starved delay of about
+2.5 ns. The row reads 148 ps with the extracted fine line (tt, 30 samples).
+
+## Drawn fine line not monotonic
+Cause: in the first drawing the VFN track ran beside the FB0 and IN tracks
+(2.4 fF from FB0), so code changes and clock edges kicked the limiters' bias.
+The extracted steps alternated near +11 and -4 ps (fine bench, tt, extracted,
+max 12.76 ps, min -8.02 ps).
+Fix: a new track order, with no code or switching track beside VFN.
+
+## Carry error at the 15 to 16 step of the drawn fine line
+Cause: the F4 line coupled about 0.43 fF into VFP, which reached the shared
+VBN line through the gate-drain capacitance of the bias copy's reference. VBN
+had not settled 10 ns after the code change, and the 15 to 16 step read
++12.18 ps followed by -2.68 ps (fine bench, tt, extracted). Removing only the
+VBN and VFP coupling capacitors from the extracted netlist cured it.
+Fix: the bias devices sit in their own region, and no code, bit or switching
+track shares length with VBN, VFP or VFN. The steps are 3.68 to 3.93 ps at tt
+(fine bench, extracted).
