@@ -134,14 +134,28 @@ echo "bracket_ok = $bracket_ok"
 echo "offset_ps = $&offset"
 echo "resolve_ps = $resolve_ps"
 
-* disabled detector must hold both outputs low
+* input load with the detector enabled, nominal shift
 alterparam shift = 0
+reset
+tran 2p 7n
+meas tran t_ref_on when v(ref)=$vh rise=1
+meas tran t_fb_on when v(clk_fb)=$vdh rise=1
+set t_ref_on = "$&t_ref_on"
+set t_fb_on = "$&t_fb_on"
+
+* disabled detector must hold both outputs low and keep its input load
 alterparam enable = 0
 reset
-tran 5p 7n
+tran 2p 7n
 meas tran late_off max v(late) from=1n to=7n
 meas tran early_off max v(early) from=1n to=7n
 let off_max = max(late_off, early_off)
 echo "disabled_max_v = $&off_max"
+meas tran t_ref_off when v(ref)=$vh rise=1
+meas tran t_fb_off when v(clk_fb)=$vdh rise=1
+let ref_shift = (t_ref_off - $t_ref_on)*1e12
+let fb_shift = (t_fb_off - $t_fb_on)*1e12
+echo "ref_shift_ps = $&ref_shift"
+echo "fb_shift_ps = $&fb_shift"
 .endc
 .end

@@ -1,14 +1,62 @@
-* Bang-bang phase detector, NAND SR-latch racing circuit
+* Bang-bang phase detector, comparator front end into a NAND SR-latch racing circuit
 .subckt bpd REF FB BPD_EN LATE EARLY VDD VDD_FB VSS
 
-* input inverters on their own rails
-* Low-Vt pair, because at 1.52 V and 0 C a standard-Vt FB inverter barely overdrives its threshold
-* and its delay on the slow planted edge grows far more than REF's. The low-Vt PMOS has a 0.35 um
-* minimum length. At 2/5.5 both thresholds stay within 45 mV of their own mid-swing at every corner.
-XMNR1 REFB REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive against the self load, input under 20 fF
-XMPR1 REFB REF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ threshold at mid-swing
-XMNF1 FBB FB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as REF side
-XMPF1 FBB FB VDD_FB VDD_FB sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ same as REF side
+* mid-swing references
+* Each input is compared with half of its own rail, so CLK_FB is judged at VDD_FB/2 whatever its
+* edge rate. XRRB is 0.19 um short to cancel the body-voltage coefficient of XRRT and the switch.
+XRRT VDD MIDR VSS sky130_fd_pr__res_high_po_0p35 l=6 $ 20 kohm, settles the pair kickback in ps
+XRRB MIDR DIVR VSS sky130_fd_pr__res_high_po_0p35 l=5.81 $ MIDR within 1 mV of VDD/2 at ss_cold
+XMRS DIVR BPD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 ohm, off when disabled
+XRFT VDD_FB MIDF VSS sky130_fd_pr__res_high_po_0p35 l=6 $ same as REF side
+XRFB MIDF DIVF VSS sky130_fd_pr__res_high_po_0p35 l=5.81 $ same as REF side
+XMFS DIVF BPD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as REF side
+
+* first stage, resistively loaded pairs on VDD
+* The tail stays on and the loads turn off when disabled, so the pair's source stays at ground.
+* That keeps the input load within 0.2 fF of the enabled one. A tail turned off instead lets the
+* source float up and drops the load by 1.5 fF, which moves REF by 4 ps after lock.
+XM1R A1R REF T1R VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-Vt for headroom at 1.62 V, input about 2 fF
+XM2R B1R MIDR T1R VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM1R
+XML1R A1R ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode load, low gain keeps the pole fast
+XML2R B1R ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XML1R
+XMT1R T1R VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, the pair sets the current
+XM1F A1F FB T1F VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as REF side
+XM2F B1F MIDF T1F VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as REF side
+XML1F A1F ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as REF side
+XML2F B1F ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as REF side
+XMT1F T1F VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as REF side
+
+* second stage, resistively loaded pairs
+XM3R A2R A1R T2R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain before the mirror stage
+XM4R B2R B1R T2R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM3R
+XML3R A2R VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode load
+XML4R B2R VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XML3R
+XMT2R T2R BPD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switched tail, outputs near 1.4 V
+XM3F A2F A1F T2F VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as REF side
+XM4F B2F B1F T2F VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as REF side
+XML3F A2F VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as REF side
+XML4F B2F VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as REF side
+XMT2F T2F BPD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as REF side
+
+* third stage, mirror-loaded pairs to a single rail-to-rail output
+XM5R D3R A2R T3R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode side
+XM6R C3R B2R T3R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output side
+XMP5R D3R D3R VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide diode, low Vgs keeps XM5R in saturation
+XMP6R C3R D3R VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMP5R
+XMT3R T3R BPD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ switched tail
+XMUR C3R BPD_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the output high while disabled
+XM5F D3F A2F T3F VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as REF side
+XM6F C3F B2F T3F VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as REF side
+XMP5F D3F D3F VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as REF side
+XMP6F C3F D3F VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as REF side
+XMT3F T3F BPD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as REF side
+XMUF C3F BPD_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as REF side
+
+* restoring inverters
+XMNIR REFB C3R VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the mirror output
+XMPIR REFB C3R VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS
+XMNIF FBB C3F VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as REF side
+XMPIF FBB C3F VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as REF side
 
 * enable
 XMNE ENB BPD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
