@@ -3,28 +3,35 @@
 
 * mid-swing references
 * Each input is compared with half of its own rail, so CLK_FB is judged at VDD_FB/2 whatever its
-* edge rate. XRRB is 0.19 um short to cancel the body-voltage coefficient of XRRT and the switch.
-XRRT VDD MIDR VSS sky130_fd_pr__res_high_po_0p35 l=6 $ 20 kohm, settles the pair kickback in ps
-XRRB MIDR DIVR VSS sky130_fd_pr__res_high_po_0p35 l=5.81 $ MIDR within 1 mV of VDD/2 at ss_cold
-XMRS DIVR BPD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 ohm, off when disabled
-XRFT VDD_FB MIDF VSS sky130_fd_pr__res_high_po_0p35 l=6 $ same as REF side
-XRFB MIDF DIVF VSS sky130_fd_pr__res_high_po_0p35 l=5.81 $ same as REF side
-XMFS DIVF BPD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as REF side
+* edge rate. XRRB is 0.4 um short to cancel the voltage coefficient of XRRT and the switch.
+XRRT VDD MIDR VSS sky130_fd_pr__res_high_po_1p41 l=20 $ 5 kohm, wide and long for 0.5% matching
+XRRB MIDR DIVR VSS sky130_fd_pr__res_high_po_1p41 l=19.6 $ MIDR within 1 mV of VDD/2 at tt and ss_cold
+XMRS DIVR BPD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 50 ohm, off when disabled
+XRFT VDD_FB MIDF VSS sky130_fd_pr__res_high_po_1p41 l=20 $ same as REF side
+XRFB MIDF DIVF VSS sky130_fd_pr__res_high_po_1p41 l=19.6 $ same as REF side
+XMFS DIVF BPD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as REF side
 
 * first stage, resistively loaded pairs on VDD
-* The tail stays on and the loads turn off when disabled, so the pair's source stays at ground.
-* That keeps the input load within 0.2 fF of the enabled one. A tail turned off instead lets the
-* source float up and drops the load by 1.5 fF, which moves REF by 4 ps after lock.
-XM1R A1R REF T1R VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-Vt for headroom at 1.62 V, input about 2 fF
-XM2R B1R MIDR T1R VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM1R
+* When disabled, the tail stays on and the loads turn off, so no current flows and the source
+* stays at ground. A tail turned off instead lets the source float up and takes about 2 fF off
+* REF, which would move the held REF edge by 4 ps after lock.
+XM1R A1R REF T1R VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ low-Vt for headroom at 1.62 V, sized for the 30-sample spread
+XM2R B1R MIDR T1R VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches XM1R
 XML1R A1R ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode load, low gain keeps the pole fast
 XML2R B1R ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XML1R
 XMT1R T1R VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, the pair sets the current
-XM1F A1F FB T1F VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as REF side
-XM2F B1F MIDF T1F VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as REF side
+XM1F A1F FB T1F VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as REF side
+XM2F B1F MIDF T1F VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as REF side
 XML1F A1F ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as REF side
 XML2F B1F ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as REF side
 XMT1F T1F VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as REF side
+
+* input load balance
+* Disabled, the input device is in triode from its threshold up and loads its input slightly more
+* than the enabled pair does. These gates form a channel only while enabled (ENB low), so the
+* REF and CLK_FB edges stay within 1 ps when BPD_EN falls.
+XMCR ENB REF ENB VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ standard Vt, so it adds little at ss_cold where the pair needs no balance
+XMCF ENB FB ENB VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ same as REF side
 
 * second stage, resistively loaded pairs
 XM3R A2R A1R T2R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain before the mirror stage
