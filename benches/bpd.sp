@@ -1,6 +1,8 @@
 Detector offset with the real REF and planted CLK_FB edges
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include tile_net.spice
+.include spice/tile_driver.spice
+.include spice/replica_driver.spice
 .option num_threads=1 reltol=1e-4
 .param shift=0 enable={vdd}
 
