@@ -26,6 +26,6 @@ XMP4 NEAR S3 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58
 * li keeps the resistor short; its temperature coefficient is lower than met3's, so REF runs about 6 ps early at ff_hot.
 XCN NEAR VSS sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 31.25 fF, 1/16 of the near half
 RNET NEAR OUT sky130_fd_pr__res_generic_l1 w=0.5 l=134.5 $ 3.2 kohm, 16 times the net
-* far half less the detector input (about 4 fF) and the REF wiring (3 fF)
-XCF OUT VSS sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32 $ far half less the detector input and wiring
+* far half less the detector input (about 7 fF as drawn) and the REF wiring (3 fF)
+XCF OUT VSS sky130_fd_pr__cap_mim_m3_1 w=3.12 l=3.12 $ far half less the detector input and wiring
 .ends replica_driver
