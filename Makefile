@@ -44,8 +44,10 @@ build/synth/deskew_ctrl.v: $(SYNTH_RTL)
 # generators and writes build/layout/CELL.gds
 layout: $(LAYOUTS)
 
+# Magic exits 0 after a Tcl error and keeps an old GDS, so the old one goes first
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null \
 		|| { tail -40 build/layout/$*.log; exit 1; }
 	@test -f $@ || { tail -40 build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1; }
