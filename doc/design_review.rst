@@ -122,11 +122,107 @@ that covers it now.
        entry.
 
 Each row's figures at every corner, from the last CI run, are in the
-README's results table. Of the rows above, the mismatch run (residual_mismatch)
-is not met yet, and R5's transistor run and S2's and S3's model runs wait for
-parts that are not built.
+README's results table. R5's transistor run and S2's and S3's model runs
+wait for parts that are not built.
 
 Cases that held up under review: the sampling window and code update timing
 at both code extremes, metastability at lock, the 38-cycle worst-case
 search, headroom at 1.62 V, and the coarse curve's range with an offset of
 about 100 DAC units.
+
+Review of the first cut
+-----------------------
+
+The first cut's netlists and its CI run were read, and the short benches were
+run at seven crossed corners on the schematic. The findings below came out of
+that review, and the second column of the fix says what was run for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Mismatch run at tt: uncalibrated skew from -668 to +370 ps, samples
+       5 and 6 ended at 31/31 with the range flag. Every path-wide mirror was
+       a small device in weak or moderate inversion.
+     - serious
+     - One PMOS reference for both DACs, units at L = 4, VSN diode and feet
+       in strong inversion with steered drains, long restoring inverters,
+       two starved stages. Fixed: path_mismatch reads F1_PATHS, and all
+       eight calibrate samples lock (residual F1_WORST worst).
+     - paths bench, row path_mismatch (30 samples, 3 sigma); rows
+       residual_mismatch and residual_rms; ``make paths_mismatch`` (100
+       samples) in the design notes.
+   * - F2
+     - Detector offset -28.1 ps at ss_cold with the real edges.
+     - serious
+     - Comparators on VDD, each against half of its own input's rail.
+       Fixed for the systematic offset (F2_OFFSETS as drawn). The 30-sample
+       spread as drawn is F2_MISMATCH against 15 ps and stays open.
+     - rows bpd_offset, bpd_offset_tt and bpd_offset_mismatch; residual rows
+       on the extracted core.
+   * - F3
+     - At ss, 1.62 V and 85 C the detector offset was -33.9 ps.
+     - serious
+     - As F2. Fixed: F3_OFFSET at ss_hot_low (extracted detector), and the
+       channel locks there with F3_RESIDUAL.
+     - crossed-corner table; calibrate at ss_hot_low.
+   * - F4
+     - A larger VBP line would take microseconds to settle after the supply
+       ramp.
+     - serious
+     - One VBP line at 8 uA, within 0.1 mV of its final value at reset
+       release at ss_cold. The replica path's absolute delay still creeps by
+       about 100 ps after release (the fine lines' bias copies start
+       slowly), but the skew of the two paths stays within 0.5 ps of its
+       final value from 180 ns on. Fixed for the path difference, open for
+       the absolute delay.
+     - calibrate waveform at ss_cold, in the design notes.
+   * - F5
+     - A larger VSN line (time constant 18 to 33 ns) makes the coarse search
+       overshoot by 0.4 to 1.6 codes.
+     - serious
+     - Diode and feet at W = 1.1, L = 4.4, time constant near 7 ns. Not met
+       to the letter: 10 ns after a code step about a quarter of the step is
+       still missing, so the search freezes up to a third of a code late,
+       which the fine travel covers (fine_half_to_coarse at least F5_RATIO).
+     - range bench, rows lock_cycles and residual at every corner.
+   * - F6
+     - A detector input that changes its load when BPD_EN falls moves REF by
+       4 to 16 ps after lock.
+     - serious
+     - Tails stay on, loads switch off, and two gates balance the input
+       load. Fixed at the three corners (REF moves F6_SHIFT at most). At the
+       crossing ff_hot_rc_high REF moves F6_CROSS, which is listed.
+     - rows bpd_ref_shift and bpd_fb_shift.
+   * - F7
+     - An offset of 10 ps plus a 4.4 ps step and 2 ps of wiring exceeds the
+       15 ps typical row.
+     - minor
+     - Offset 2.0 ps at tt as drawn. Fixed.
+     - rows residual_tt and bpd_offset_tt.
+   * - F8
+     - At ss, 1.62 V and 85 C the earlier range was 326 ps against a planted
+       skew of 154 ps.
+     - serious
+     - Offset of 80 units and a coarse step near 33 ps at every corner.
+       Fixed: the earlier range at ss_hot_low is F8_RANGE against the planted
+       skew plus 3 sigma of path mismatch plus one step, F8_NEED.
+     - range bench at the crossings, crossed-corner table.
+   * - F9
+     - The fine step reached 4.81 ps at sf, 1.8 V, 27 C on the schematic.
+     - minor
+     - The drawn line gives F9_STEP there. Fixed.
+     - fine bench at the crossings on the extracted fine_line.
+   * - F10
+     - ``make calibrate`` ran the eight mismatch samples too and ended in a
+       make error.
+     - minor
+     - It runs the nominal sample at typical only, and ``make
+       calibrate_mismatch`` runs the samples. Fixed.
+     - the README's two commands on a fresh clone.

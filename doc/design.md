@@ -32,13 +32,75 @@ watchdog stops the search at 96 cycles with its own flag.
 | Block | Design |
 |---|---|
 | clock_input | Input inverter, two identical path buffers, and CLK_CTRL gated by a latch that is transparent while the inverted clock is low, so BPD_EN can change at any time without a runt pulse. |
-| bias | Ten-finger NMOS diode on IBIAS (2 uA from the bench) driving the VBN line. |
-| coarse_dac | PMOS unit sources of 44 nA, mirrored from a 2 uA reference into a 45-finger diode. A 100-unit offset plus the 31 code units are steered either into the VSN diode or into an identical dump diode, so the supply current does not change with code. A quarter-scale copy makes VSP. Code 31 gives the least current and the longest delay. |
-| coarse_line | Three current-starved inverters, both edges starved (NMOS foot on VSN, PMOS head on VSP), each restored by a plain inverter. |
-| fine_line | Two inverters loaded by binary-weighted unit NMOS varactors (31 per stage), whose channels are driven by the inverted code bit. The loaded stages are starved from a local fixed copy of the bias, so the fine step goes as C V / I like the coarse step and follows it over corners. |
+| bias | Ten-finger NMOS diode on IBIAS (2 uA from the bench) driving the VBN line, and the one PMOS reference of both coarse DACs: 8 uA into a 148-finger diode on the VBP line. |
+| coarse_dac | PMOS unit sources of 54 nA (W = 0.42, L = 4) on the shared VBP line. An 80-unit offset plus the 31 code units are steered either into the VSN diode or into an identical dump diode, so the supply current does not change with code. A reduced copy makes VSP. Code 31 gives the least current and the longest delay. |
+| coarse_line | Two current-starved inverters, both edges starved (NMOS foot on VSN, PMOS head on VSP), each restored by a long-channel inverter. A PMOS steering switch holds each foot's drain at VDD while the stage input is low. |
+| fine_line | Two inverters loaded by binary-weighted unit NMOS varactors (31 per stage), whose channels are driven by the inverted code bit. The loaded stages are starved from a local fixed copy of the bias, so the fine step goes as C V / I like the coarse step and follows it over corners. Drawn. |
 | tile_driver | Four tapered inverters on VDD_DRV (NMOS 1, 6.72, 18 and 48 um). |
-| replica_driver | The tile driver's first stage at full size with the same load (the 1/16 second stage plus dummy gates), the later stages at 1/16, and a 3.2 kohm, 62.5 fF pi section. The far-end capacitor is reduced by the detector's input and the REF wiring. |
-| bpd | Low-Vt first inverters, each on its own input's rail (VDD_FB on the tile side, VDD on the REF side), NOR gates with the enable, a NAND racing latch and Schmitt output inverters. |
+| replica_driver | The tile driver's first stage at full size with the same load (the 1/16 second stage plus dummy gates), the later stages at 1/16, and a 3.2 kohm, 62.5 fF pi section. The far-end capacitor is reduced by the drawn detector's input (6.9 fF) and the REF wiring. |
+| bpd | Two comparators on VDD, each judging its input at half of its own rail, then the restoring inverter, the NOR with the enable, a NAND racing latch and Schmitt output inverters. Drawn. |
+
+## Matching of the two paths
+
+The loop removes any fixed difference between the tile path and the replica
+path, so their mismatch does not show in the residual. It uses up correction
+range instead. In the first cut every mirror that a whole path relied on was a
+small device in weak or moderate inversion, and the two paths at mid-code
+differed by about 190 ps at one sigma (paths bench, tt, schematic). The coarse
+path was rebuilt around four changes.
+
+- One PMOS reference for both DACs. The reference diode sits in the bias block
+  and drives one VBP line, so its mismatch moves both paths alike. The DAC
+  units are W = 0.42, L = 4 fingers of the diode's geometry.
+- Feet in strong inversion. The VSN diode and every foot are one W = 1.1,
+  L = 4.4 finger at about 5 uA (gm/I near 5), where the first cut had
+  W = 1, L = 1 fingers at gm/I near 17.
+- Steered feet. A long foot that idles with its drain at ground shares its
+  channel charge with the starved node at turn-on, which is why the first cut
+  had to keep its feet small. Each starved stage now has a PMOS steering switch
+  that holds the foot's drain at VDD and keeps its current flowing while the
+  stage input is low. At the input's rise the switch pair hands the current
+  over, and X falls from VDD at the foot's current. The cost is the foot
+  current for half of each period, about 10 uA for the two paths.
+- Long restoring inverters. X falls slowly (about 0.6 mV/ps) and a minimum
+  NMOS mismatches by about 50 mV in this PDK, so the restoring inverter's trip
+  point moved the edge by tens of ps. The restoring inverters are now
+  L = 0.5 (NMOS) and L = 0.3 (PMOS).
+
+Mismatch in picoseconds grows with the starved delay, so the line has two
+starved stages instead of three and about 2.5 ns of starved delay at mid-code.
+An offset of 80 units keeps the largest coarse step near 33 ps at every corner
+and crossing (range bench, schematic), well below 15 fine steps.
+
+The paths bench holds both paths at mid-code on the nominal net and prints
+their skew. Its 30-sample row reads 157 ps at three sigma about the mean
+(mean 15 ps, sigma 47.5 ps; tt, extracted fine_line and bpd). The 100-sample
+run is `make paths_mismatch`, and its last result is in the table below
+(mean less 3 sigma -143.2 ps, mean plus 3 sigma +158.0 ps).
+
+| Run | Samples | Mean | Sigma | Worst sample |
+|---|---|---|---|---|
+| `make paths_mismatch` (paths bench, tt, extracted fine_line and bpd) | 100 | 7.4 ps | 50.2 ps | sample 24, +122.3 ps |
+
+### Settling of the bias lines
+
+Two lines limit how large the matched devices can be. VBP carries every unit
+gate of both DACs. At 8 uA it is within 0.1 mV of its final value by reset
+release at ss_cold (bias and both DACs alone, supply ramp in 100 ns). In the
+calibrate run at ss_cold the replica path's delay still creeps by about 100 ps
+after release, settling with a time constant near 70 ns, because the fine
+lines' bias copies on VBN start slowly. The creep is common to both paths: the
+skew of the two paths at mid-code stays between 139.1 and 139.6 ps from 180 ns
+to the first code step at 340 ns (calibrate bench, ss_cold, extracted
+fine_line, schematic bpd).
+
+VSN moves with every code step. A larger diode and feet match better but load
+VSN more, and the diode's gm is fixed by the DAC current. The chosen size
+settles VSN with a time constant near 7 ns (coarse path alone, ff_hot, after a
+jump from code 31 to 16), so 10 ns after a one-code step about a quarter of
+the step (some 8 ps) is still missing. The coarse search can therefore freeze
+about a third of a code late, which the fine search covers:
+fine_half_to_coarse is at least 1.35 at every corner and crossing.
 
 ## Why the fine line is starved
 
@@ -50,16 +112,60 @@ starve the loaded fine stages from a fixed copy of IBIAS instead, so that both
 steps scale as C V / I. The range bench prints the ratio as fine_half_to_coarse
 at every corner.
 
-## Known limits of this cut
+## Detector
 
-The detector's decision point moves with the edge rate of CLK_FB. The planted
-CLK_FB edge is slower than REF and rides on a supply 100 mV lower, so at the
-slow corner the tile-side first inverter is about 20 ps slower than the REF
-side, and the channel locks with the tile 28 ps early (calibrate bench,
-ss_cold). The bpd bench prints the decision point as offset_ps at every
-corner.
+The planted CLK_FB edge is about twice as slow as REF and rides on a supply
+100 mV lower. In the first cut both inputs went into plain inverters, each on
+its own input's rail, and the decision point moved with the edge rate and the
+supply (bpd bench, -28.1 ps at ss_cold). Each input now goes into a
+comparator on VDD whose other input is half of that input's own rail (matched
+5 kohm dividers of res_high_po_1p41, switched off with the detector). CLK_FB is
+therefore judged at VDD_FB/2 whatever its slope, and both comparators are
+equally fast from the same rail. Two resistively loaded stages and a
+mirror-loaded stage give a rail-to-rail output before the restoring inverter,
+the NOR with the enable and the NAND racing latch. The latch and the Schmitt
+outputs are as in the first cut, after "A Study on Clock Skew Calibration for
+Time-interleaved A/D Converters and Time-Resolved CMOS Image Sensors"
+(section 3.2.1) and, for the Schmitt trigger against metastable outputs,
+"Column parallel SS-ADC with TDC using multi-phase clock signals for CMOS
+imagers" (section 3).
 
-The two paths also share no devices, and their small starving mirrors
-mismatch. In the mismatch run at tt the uncalibrated skew spreads over several
-hundred picoseconds, and two of eight samples end beyond the correction range.
-Closing that is the next step for the schematic.
+When BPD_EN falls, the comparators' tails stay on and their loads turn off, so
+no current flows and the input devices keep their sources at ground. Two
+standard-Vt gates that have a channel only while enabled balance the input
+load between the two states, so REF moves by less than 1 ps at the fall of
+BPD_EN (rows bpd_ref_shift and bpd_fb_shift). The detector draws about 2.4 mA
+while enabled and only leakage while disabled.
+
+## Drawn blocks
+
+Both drawn blocks are placed from the kit's device generators by short Magic
+scripts in layout/, and `make layout` writes their GDS to build/layout.
+
+| Block | Script | Size | Arrangement |
+|---|---|---|---|
+| fine_line | layout/fine_line.tcl | 3286 um2 | NMOS and PMOS rows in one well, one metal3 track per net. Each loaded stage has one row of 31 unit varactors placed symmetrically about the bit-0 unit, with a VSS-tied dummy at each end. Every unit drops across all five bit lines on metal2. The bias devices sit in their own region, and no code or switching track runs beside VFN, VFP or VBN. |
+| bpd | layout/bpd.tcl | 4969 um2 | One generator cell per device with its own guard ring, in one row. The FB half mirrors the REF half, the latch sits at the centre, and the inner nets run on packed metal3 tracks beside the row with mirrored metal4 straps. |
+
+The pictures are doc/layout_fine_line.png and doc/layout_bpd.png
+(`make layout_png`). signoff/fine_line.toml and signoff/bpd.toml hold each
+drawn block alone with its shortest bench, and signoff/deskew.toml gives both
+their layout, so every channel bench simulates their extracted netlists.
+
+## Crossed corners
+
+The specification allows any process, supply from 1.62 to 1.98 V,
+temperature from 0 to 85 C and any passives corner, so the shortest bench of
+each block was also run once at nine crossings outside CI. The configuration
+corners/crossed.toml includes signoff/deskew.toml and adds them, and
+doc/corners.md holds the table.
+
+## Controller in ngspice
+
+d_cosim prints "XSPICE time is behind vtime" at each CLK_CTRL edge. It happens
+when ngspice rejects a time step after the Verilated controller has already
+advanced to the end of it, so the event reaches the controller up to about
+8 ps late. This does not matter here, because LATE and EARLY are settled for
+several ns around the CLK_CTRL rising edge, and the codes change in the half
+cycle when the lines carry only a falling edge, far more than 8 ps from any
+compared rising edge.
