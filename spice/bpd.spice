@@ -81,7 +81,7 @@ XMPF3 SF ENB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58
 XMPF2 RESETB FBB SF VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as REF side
 
 * racing latch, both outputs high until the first input rises
-XMNQ1 Q SETB NQ1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Q and QB carry about 30 fF of wiring, a w=2 latch set most of the drawn spread
+XMNQ1 Q SETB NQ1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide against the 30 fF of wiring on Q and QB, which made a w=2 latch slow and its mismatch costly
 XMNQ2 NQ1 QB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMNQ1
 XMPQ1 Q SETB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMNQ1
 XMPQ2 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMNQ1
