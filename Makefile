@@ -45,7 +45,7 @@ build/synth/deskew_ctrl.v: $(SYNTH_RTL)
 layout: $(LAYOUTS)
 
 # Magic exits 0 after a Tcl error and keeps an old GDS, so the old one goes first
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl spice/%.spice
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null \

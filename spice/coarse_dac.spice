@@ -53,7 +53,7 @@ XSWOFF VSN VSS SOFF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * One finger, the feet's geometry, so each foot takes the whole current. At
 * about 5 uA a W/L of 1/4 is in strong inversion (gm/I near 5), which keeps the
 * feet's mismatch low, and the line's modest area keeps its time constant near
-* 6 ns.
+* 7 ns.
 XVSND VSN VSN VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=4.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ one finger, a foot's twin
 XDUMPD DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=4.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ twin of the VSN diode
 Cwire_vsn VSN VSS 5f
