@@ -75,13 +75,14 @@ gave much less than two units.
 Cause: at 1.52 V and 0 C a standard-Vt tile-side first inverter barely
 overdrives its threshold, so its delay on the slow planted CLK_FB edge grew
 far more than the REF side's (bpd bench, ss_cold).
-Fix: low-Vt first inverters on both sides (NMOS 2/0.15, PMOS 5.5/0.35), whose
+Fix in the first cut: low-Vt first inverters on both sides (NMOS 2/0.15, PMOS 5.5/0.35), whose
 thresholds stay within 45 mV of their own mid-swing at every corner. The
 offset was -23.4 ps at ss_cold with this fix. Once the replica's far-end
 capacitor was trimmed for the detector's measured input (15.6 fF instead of
 the 10 fF first assumed) it became -28.1 ps (bpd bench, ss_cold), still over
 the 15 ps of the detector's own stretch row, and the residual at ss_cold is
 28.3 ps against its 30 ps limit (calibrate bench, ss_cold).
+The comparator front end below replaced this stage.
 
 ## Fine half range short of the coarse step at ff_hot
 Cause: the coarse step at ff_hot came out at 45 ps, 1.35 times the typical
@@ -156,3 +157,68 @@ VBN and VFP coupling capacitors from the extracted netlist cured it.
 Fix: the bias devices sit in their own region, and no code, bit or switching
 track shares length with VBN, VFP or VFN. The steps are 3.68 to 3.93 ps at tt
 (fine bench, extracted).
+
+## Comparator offset of -38.9 ps at ss_cold
+Cause: in the first comparator front end the first stage's gain was below 1
+and the mirror stage behind it integrated, so the slow CLK_FB edge reached the
+latch later than REF (bpd bench, ss_cold, schematic).
+Fix: two resistively loaded stages before the mirror stage.
+
+## REF moved when the detector powered down
+Cause: with the comparator's tail switched off, the input pair's source
+floated up and took about 2 fF off REF, which moved REF by -3.9 ps when
+BPD_EN fell (bpd bench, tt, schematic). With the loads switched off instead,
+the disabled input device sat in triode and loaded REF slightly more than the
+enabled pair, +1.4 ps at ff_cold_high.
+Fix: the tail stays on and the loads switch off, and two standard-Vt gates
+that have a channel only while enabled balance the load. REF moves by -0.65,
+-0.81 and -0.49 ps at tt, ss_cold and ff_hot (bpd bench, extracted).
+
+## Divider mismatch in the detector
+Cause: the first mid-swing dividers of 0.35 x 6 um resistors mismatched by
+about 13 mV, and the 30-sample spread reached 15.3 ps at mean plus 3 sigma
+(bpd bench, tt, schematic).
+Fix: 5 kohm dividers of 1.41 x 20 um resistors.
+
+## Drawn detector offset of 52 ps, then 20 ps, at tt
+Cause: one metal3 track per net with long stubs put 20 to 58 fF on internal
+nodes, and the couplings differed between the two halves (bpd bench, tt,
+extracted).
+Fix: packed tracks beside the device row, mirrored straps, and a stronger
+restoring inverter and NOR (2.0 ps at tt, extracted).
+
+## Drawn detector did not resolve at ss_cold
+Cause: with 38 fF on Q and QB the latch did not raise LATE or EARLY within the
+bench's 7 ns near balance (bpd bench, ss_cold, extracted), so the run was void.
+Fix: a two-unit latch at the centre of the row.
+
+## Drawn detector spread three times the schematic's
+Cause: the wiring on the inner nodes (about 31 fF on Q and QB, 13 to 19 fF on
+REFB and SETB) made the latch slow, 1.59 ns to resolve at tt against 0.50 ns
+on the schematic, so its threshold mismatch turned into time. The 30-sample
+row read -23.0 to +30.4 ps at mean plus and minus 3 sigma (sigma 8.9 ps)
+against 15 ps (bpd bench, tt, extracted). Offsetting one gate at a time by
+10 mV in the extracted netlist showed each latch NMOS at about 1.3 ps and the
+restoring inverter's NMOS and the NOR pull-up at about 1 ps each.
+Attempts, each with 30 samples at tt on the extracted detector:
+1. Latch 2 to 4 um, restoring inverter NMOS 2 to 4 um, NOR pull-ups 4 to
+   6 um: -12.1 to +19.0 ps, sigma 5.2 ps, offset 3.9, 10.7 and 4.3 ps at tt,
+   ss_cold and ff_hot. Kept.
+2. Input pair 2.5 to 5 um with the load balance and the replica's far-end
+   capacitor re-trimmed: the tt offset moved to 21.0 ps, because REF is driven
+   through 3.2 kohm and a larger pair changes its edge near mid-swing. Not
+   kept, and not run over mismatch.
+3. Attempt 1 with the first stage's tail 4 to 8 um and loads 2 to 4 um:
+   -24.6 to +14.1 ps, sigma 6.5 ps. Not kept.
+After attempt 1 the input pair and its tail set most of the spread: the
+device on the divider side costs 3.9 ps per 10 mV, which points at the first
+stage's delay following its tail current, but that is not proven. The row
+stays open with its best figure, 19.0 ps.
+
+## Stale detector layout
+Cause: Magic exits 0 after a Tcl error and keeps the GDS it wrote before, and
+the layout rule depended on the drawing script alone, while layout/bpd.tcl
+reads its device sizes from spice/bpd.spice. A changed schematic was simulated
+with the old drawing (bpd bench at the crossings gave the old figures).
+Fix: the layout rule removes the old GDS first and depends on the block's
+schematic too.
