@@ -135,7 +135,9 @@ Review of the first cut
 
 The first cut's netlists and its CI run were read, and the short benches were
 run at seven crossed corners on the schematic. The findings below came out of
-that review, and the second column of the fix says what was run for each.
+that review. The fix column gives the figure that the named run reached, on
+the extracted core unless it says otherwise, and doc/corners.md holds the
+crossed corners.
 
 .. list-table::
    :header-rows: 1
@@ -153,8 +155,8 @@ that review, and the second column of the fix says what was run for each.
      - serious
      - One PMOS reference for both DACs, units at L = 4, VSN diode and feet
        in strong inversion with steered drains, long restoring inverters,
-       two starved stages. Fixed: path_mismatch reads F1_PATHS, and all
-       eight calibrate samples lock (residual F1_WORST worst).
+       two starved stages. Fixed: path_mismatch reads -127.9 to 157.1 ps at 3 sigma about the mean (tt, 30 samples, CI run), and all
+       eight calibrate samples lock (residual 19.6 ps worst).
      - paths bench, row path_mismatch (30 samples, 3 sigma); rows
        residual_mismatch and residual_rms; ``make paths_mismatch`` (100
        samples) in the design notes.
@@ -162,15 +164,15 @@ that review, and the second column of the fix says what was run for each.
      - Detector offset -28.1 ps at ss_cold with the real edges.
      - serious
      - Comparators on VDD, each against half of its own input's rail.
-       Fixed for the systematic offset (F2_OFFSETS as drawn). The 30-sample
-       spread as drawn is F2_MISMATCH against 15 ps and stays open.
+       Fixed for the systematic offset (3.9, 10.7 and 4.3 ps at tt, ss_cold and ff_hot as drawn). The 30-sample
+       spread as drawn is -12.1 to +19.0 ps after three recorded attempts against 15 ps and stays open.
      - rows bpd_offset, bpd_offset_tt and bpd_offset_mismatch; residual rows
        on the extracted core.
    * - F3
      - At ss, 1.62 V and 85 C the detector offset was -33.9 ps.
      - serious
-     - As F2. Fixed: F3_OFFSET at ss_hot_low (extracted detector), and the
-       channel locks there with F3_RESIDUAL.
+     - As F2. Fixed: 1.4 ps at ss_hot_low (extracted detector), and the
+       channel locks there with a residual of 1.6 ps.
      - crossed-corner table; calibrate at ss_hot_low.
    * - F4
      - A larger VBP line would take microseconds to settle after the supply
@@ -190,15 +192,15 @@ that review, and the second column of the fix says what was run for each.
      - Diode and feet at W = 1.1, L = 4.4, time constant near 7 ns. Not met
        to the letter: 10 ns after a code step about a quarter of the step is
        still missing, so the search freezes up to a third of a code late,
-       which the fine travel covers (fine_half_to_coarse at least F5_RATIO).
+       which the fine travel covers (fine_half_to_coarse at least 1.35).
      - range bench, rows lock_cycles and residual at every corner.
    * - F6
      - A detector input that changes its load when BPD_EN falls moves REF by
        4 to 16 ps after lock.
      - serious
      - Tails stay on, loads switch off, and two gates balance the input
-       load. Fixed at the three corners (REF moves F6_SHIFT at most). At the
-       crossing ff_hot_rc_high REF moves F6_CROSS, which is listed.
+       load. Fixed: REF moves by 0.81 ps at most at the three corners and by
+       0.95 ps at most at the crossings (extracted detector).
      - rows bpd_ref_shift and bpd_fb_shift.
    * - F7
      - An offset of 10 ps plus a 4.4 ps step and 2 ps of wiring exceeds the
@@ -211,13 +213,13 @@ that review, and the second column of the fix says what was run for each.
        skew of 154 ps.
      - serious
      - Offset of 80 units and a coarse step near 33 ps at every corner.
-       Fixed: the earlier range at ss_hot_low is F8_RANGE against the planted
-       skew plus 3 sigma of path mismatch plus one step, F8_NEED.
+       Fixed: the earlier range at ss_hot_low is 380 ps against the planted
+       skew plus 3 sigma of path mismatch plus one step, 105 + 142 + 31 = 278 ps.
      - range bench at the crossings, crossed-corner table.
    * - F9
      - The fine step reached 4.81 ps at sf, 1.8 V, 27 C on the schematic.
      - minor
-     - The drawn line gives F9_STEP there. Fixed.
+     - The drawn line gives 4.17 ps there. Fixed.
      - fine bench at the crossings on the extracted fine_line.
    * - F10
      - ``make calibrate`` ran the eight mismatch samples too and ended in a

@@ -12,94 +12,118 @@ current.
                            |                                                                                     bpd -> LATE/EARLY -> deskew_ctrl
                            +-> coarse_dac/coarse_line -> fine_line -> replica_driver (1/16 load) -> REF --------------+          |
                            |      (codes tied to 16)       (16)                                                                   |
+                           |   both coarse DACs share one PMOS reference (bias)                                                   |
                            +-> CLK_CTRL (inverted, gated by BPD_EN) ----------------------------------------> controller clock  |
                                               COARSE[4:0], FINE[4:0], BPD_EN <-----------------------------------------------------+
 
 Every analog block is a hand-written SPICE subcircuit on the PDK's 1.8 V
-devices (spice/). The controller is synthesisable SystemVerilog for
-sky130_fd_sc_hd (rtl/), and runs inside ngspice through d_cosim and Verilator
-in the benches. The design notes in doc/ explain how it works.
+devices (spice/). The detector (bpd) and the fine delay line are also drawn,
+by Magic scripts from the kit's device generators (layout/), and every bench
+of the channel simulates their extracted netlists. The controller is
+synthesisable SystemVerilog for sky130_fd_sc_hd (rtl/), and runs inside
+ngspice through d_cosim and Verilator in the benches. The design notes in
+doc/ explain how it works, and doc/corners.md holds the runs at crossed
+corners.
 
 ## Results
 
-The table is taken from one run of `.ci/run` on a clean clone (`signoff run
-signoff/deskew.toml`, kind models). Every figure comes from the schematic view
-with estimated wire loads; no block is drawn or extracted yet. Rows of the
-specification that need the extracted core (residual and fine step) are met
-on the schematic only, so they stay open until bpd and fine_line are drawn.
+The table is taken from one run of `.ci/run` on a clean clone of commit
+ae0d744 (`signoff run` on signoff/bpd.toml, signoff/deskew.toml and
+signoff/fine_line.toml). In the channel's benches bpd and fine_line are the
+extracted netlists of their drawn layouts, and every other block is its
+schematic with estimated wire loads. That is the view named "extracted core"
+below. Each drawn block's own configuration passes its DRC, LVS and
+extraction (SIGNOFF PASS for bpd and fine_line). The channel's verdict is
+SIGNOFF OPEN: the items that fail are all in signoff/pending.
 
-| Row | Bench, figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| function_tt | calibrate, locked | 1 | 1 | | | met |
-| function | calibrate, locked | 1 | 1 | 1 | 1 | met |
-| residual_tt | calibrate, residual_ps | 15 ps max | 5.7 | | | met on the schematic, open for extraction |
-| residual | calibrate, residual_ps | 30 ps max | 5.7 | 28.3 | 1.9 | met on the schematic, open for extraction |
-| residual_mismatch | calibrate, residual_ps, 8 samples at tt | 30 ps max | 3.0 to 227.6 | | | not met: samples 5 and 6 end beyond the range |
-| lock_cycles | calibrate, lock_cycles | 100 max | 16 | 15 | 13 | met |
-| supply_current | calibrate, idd_locked_ua | 100 uA max | 57.4 | | | met |
-| range_earlier | range, earlier_ps | 300 ps min | 427.6 | 391.4 | 565.1 | met |
-| range_later | range, later_ps | 300 ps min | 517.3 | 460.9 | 685.4 | met |
-| fine_overlap | range, fine_to_coarse | 1 min | 3.56 | 4.25 | 2.46 | met |
-| fine_step | fine, max_step_ps | 5 ps max | 4.38 | 4.31 | 4.07 | met on the schematic, open for extraction |
-| fine_monotonic | fine, min_step_ps | 0 ps min | 3.78 | 3.98 | 3.58 | met |
-| fine_half_to_coarse | range, fine_half_to_coarse | 1 min | 1.69 | 2.03 | 1.16 | met (project row) |
-| nominal_skew | range, nominal_skew_ps | 30 ps max magnitude | -4.5 | 5.2 | -0.2 | met (project row) |
-| function_early | calibrate_early, locked | 1 | | | 1 | met (project row) |
-| bpd_offset | bpd, offset_ps | 15 ps max magnitude | -8.4 | -28.1 | -2.8 | stretch, missed at ss_cold |
-| residual_rms | calibrate, residual_sq_ps2, mean of 8 samples | 64 ps2 max | 6745 | | | stretch, missed |
-| model_delay, drift | model | 10 ps, 40 ps | | | | open: no model yet |
-| logic_bench, logic_reset | logic | 0 | | | | open: no logic bench yet |
-| flow_setup, flow_hold, flow_violations | flow | 0 | | | | open: no flow script yet |
+| Row | Bench, figure | Limit | tt | ss_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|---|
+| function_tt | calibrate, locked | 1 | 1 | | | extracted core | met |
+| function | calibrate, locked | 1 | 1 | 1 | 1 | extracted core | met |
+| residual_tt | calibrate, residual_ps | 15 ps max | 6.7 | | | extracted core | met |
+| residual | calibrate, residual_ps | 30 ps max | 6.7 | 13.4 | 7.2 | extracted core | met |
+| residual_mismatch | calibrate, residual_ps, 8 samples at tt | 30 ps max | 2.0 to 19.6 | | | extracted core | met |
+| lock_cycles | calibrate, lock_cycles | 100 max | 16 | 15 | 14 | extracted core | met |
+| supply_current | calibrate, idd_locked_ua | 100 uA max | 78.8 | | | extracted core | met |
+| range_earlier | range, earlier_ps | 300 ps min | 408.4 | 409.2 | 401.4 | extracted core | met |
+| range_later | range, later_ps | 300 ps min | 499.0 | 507.0 | 481.4 | extracted core | met |
+| fine_overlap | range, fine_to_coarse | 1 min | 3.62 | 3.69 | 3.30 | extracted core | met |
+| fine_step | fine, max_step_ps | 5 ps max | 3.92 | 4.16 | 3.47 | extracted fine_line | met |
+| fine_monotonic | fine, min_step_ps | 0 ps min | 3.64 | 3.80 | 3.26 | extracted fine_line | met |
+| fine_half_to_coarse | range, fine_half_to_coarse | 1 min | 1.61 | 1.68 | 1.36 | extracted core | met (project row) |
+| nominal_skew | range, nominal_skew_ps | -30 to 30 ps | 3.9 | 6.3 | 11.3 | extracted core | met (project row) |
+| function_early | calibrate_early, locked | 1 | | | 1 | extracted core | met (project row) |
+| bpd_offset | bpd, offset_ps | -15 to 15 ps | 3.9 | 10.7 | 4.3 | extracted bpd | met (project row) |
+| bpd_offset_tt | bpd, offset_ps | -8 to 8 ps | 3.9 | | | extracted bpd | met (project row) |
+| bpd_offset_mismatch | bpd, offset_ps, 3 sigma about the mean of 30 samples at tt | -15 to 15 ps | -12.1 to 19.0 | | | extracted bpd | not met, pending after three attempts |
+| bpd_ref_shift | bpd, ref_shift_ps | -1 to 1 ps | -0.64 | -0.81 | -0.50 | extracted bpd | met (project row) |
+| bpd_fb_shift | bpd, fb_shift_ps | -1 to 1 ps | -0.03 | -0.05 | -0.02 | extracted bpd | met (project row) |
+| path_mismatch | paths, path_skew_ps, 3 sigma about the mean of 30 samples at tt | -200 to 200 ps | -127.9 to 157.1 | | | extracted core | met (project row) |
+| residual_rms | calibrate, residual_sq_ps2, mean of 8 samples | 64 ps2 max | 86.1 | | | extracted core | stretch, missed |
+| model_delay, drift | model | 10 ps, 40 ps | | | | | open: no model yet |
+| logic_bench, logic_reset | logic | 0 | | | | | open: no logic bench yet |
+| flow_setup, flow_hold, flow_violations | flow | 0 | | | | | open: no flow script yet |
 
-The planted fault (the fine line's bit 3 and bit 4 code lines crossed) is
-caught by fine_monotonic at every corner. The signoff verdict of that run is
-SIGNOFF OPEN: every failing item is on the pending list, so nothing is
-signed off yet.
+The planted faults are caught. The fine line's bit 3 and bit 4 code lines
+crossed, in both its schematic and its drawing, fail fine_monotonic at every
+corner (signoff/deskew.toml). One varactor unit of the drawn fine line wired
+to the neighbouring bit's line fails LVS (signoff/fine_line.toml).
 
 Other figures of the same run: the uncalibrated skew of the planted tile is
-70 ps at tt, 139 ps at ss_cold and 49 ps at ff_hot (calibrate, uncal_ps), the
-largest coarse step is 35.2, 30.4 and 47.8 ps (range), and the detector
-resolves in 509, 1134 and 379 ps at its smallest tested time difference (bpd,
-resolve_ps). The early tile at ff_hot starts 45 ps early and locks at coarse
-18, fine 8 in 16 cycles.
+78.0 ps at tt, 140.3 ps at ss_cold and 60.3 ps at ff_hot (calibrate,
+uncal_ps), the supply after lock is 73.6 and 89.3 uA at ss_cold and ff_hot,
+the largest coarse step is 33.8, 34.7 and 33.6 ps (range), the fine range is
+118.3, 125.4 and 105.2 ps (fine), and the detector resolves in 1.11, 2.66 and
+0.86 ns at its smallest tested time difference (bpd, resolve_ps). The early
+tile at ff_hot starts 32.6 ps early and locks at coarse 18, fine 11 with a
+residual of 1.8 ps. The 100-sample run of the two paths (`make
+paths_mismatch`) and the runs at crossed corners are in doc/design.md and
+doc/corners.md.
 
-The whole of `.ci/run` took 1345 s of wall time on 8 cores (113 CPU minutes
-in all). The longest bench is a calibrate run that does not lock and so runs
-all 104 cycles (tt mismatch sample 5, 1029 s from the run folder's file
-times). A calibrate run that locks takes 226 to 366 s. These times vary with
-the machine's load from run to run; the figures do not.
+The whole of `.ci/run` took 1138 s of wall time on 8 cores, while up to three
+other single-thread runs shared the machine. The longest bench is the
+calibrate run at tt, 317 s on one thread from its run folder's file times.
+These times vary with the machine's load from run to run; the figures do not.
 
 ## Getting started
 
 Two commands set everything up on a fresh machine and run the work:
 
-    make calibrate    # builds the controller library, runs the calibrate bench at typical
+    make calibrate    # builds the controller and the layouts, runs the calibrate bench at typical (about 5 CPU minutes)
     make test         # the project's own tests (measurement code and controller sequences)
 
 `make CORNER=ss_cold calibrate` picks another corner, and `make range`,
-`make fine` and `make bpd` run the other benches. `make signoff` runs the
-whole sign-off, which is what CI does.
+`make fine`, `make bpd` and `make paths` run the other benches. The mismatch
+runs are `make calibrate_mismatch` (eight samples) and `make paths_mismatch`
+(100 samples of the two paths at mid-code). `make layout` draws the two
+blocks into build/layout, and `make layout_png` renders their pictures in
+doc/. `make signoff` runs the whole sign-off of the channel, and CI runs
+`signoff run` on every configuration in signoff/.
 
 The tools below must be on the machine. They come with the chip image and are
 not installed by the project.
 
 | Tool | Used for |
 |---|---|
-| signoff | the project's sign-off. It runs every bench at every corner and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
+| signoff | the project's sign-off. It runs every bench at every corner, checks the drawn blocks (DRC, LVS, extraction) and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 with d_cosim and vlnggen | every bench |
 | Verilator | the controller library for d_cosim |
 | Icarus Verilog | the controller's tests |
 | Yosys with read_slang | the synthesis check of the controller |
+| Magic and Netgen | drawing the layouts, and the sign-off's extraction and LVS |
+| KLayout's Python module ($PYTHON_EXE) | the layout pictures (`make layout_png` only) |
 | tclsh | the post-processing of the benches and the test runner |
-| SKY130 PDK under $PDK_ROOT | device models and standard cells |
+| SKY130 PDK under $PDK_ROOT | device models, device generators and standard cells |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level deskew.spice |
+| layout/ | the Magic scripts of the drawn blocks and the picture renderer |
 | rtl/ | the controller, its counter and the d_cosim wrapper |
 | benches/ | the ngspice decks, the tile net model and the post scripts |
-| signoff/ | the configuration, the locked limits and corners, and the pending list |
+| signoff/ | the configurations (channel, bpd, fine_line), the locked limits and corners, and the pending list |
+| corners/ | the crossed corners, run outside CI |
 | tests/ | measurement tests, controller tests, planted faults and test inputs |
-| doc/ | design notes, the design review and the failure log |
+| doc/ | design notes, crossed corners, the design review, the failure log and the layout pictures |

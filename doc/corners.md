@@ -26,12 +26,13 @@ VDD_DRV is 100 mV below VDD at every crossing, as at the sign-off corners.
 ## Block benches
 
 One run each, nominal sample, extracted fine_line and bpd, schematic for the
-other blocks (design at commit CROSSED_COMMIT).
+other blocks. The detector rows come from the final detector (commit a6847ee),
+the others from commit 1e52148, whose detector had the same input load.
 
 | Block | Bench, figure | ss_hot_low | ff_hot_low | ff_cold_high | sf_typ | fs_typ | sf_cold_low | fs_cold_low | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bpd | bpd, offset_ps | -1.6 | 1.9 | 10.4 | 13.9 | -1.6 | -0.1 | -0.8 | 13.2 | 0.1 |
-| bpd | bpd, resolve_ps | 2295 | 1699 | 1199 | 1570 | 1465 | 2606 | 2133 | 3283 | 1077 |
+| bpd | bpd, offset_ps | 1.4 | 3.8 | 10.7 | 14.9 | 0.5 | 1.8 | 1.8 | 16.2 | 1.3 |
+| bpd | bpd, resolve_ps | 1678 | 1115 | 808 | 1244 | 1033 | 1985 | 1562 | 2515 | 974 |
 | bpd | bpd, ref_shift_ps | -0.74 | -0.53 | -0.51 | -0.88 | -0.48 | -0.95 | -0.47 | -0.60 | -0.10 |
 | fine_line | fine, max_step_ps | 4.35 | 3.44 | 3.82 | 4.17 | 3.70 | 4.26 | 3.78 | 4.16 | 3.47 |
 | fine_line | fine, min_step_ps | 4.07 | 3.23 | 3.66 | 3.83 | 3.51 | 3.93 | 3.53 | 3.80 | 3.26 |
@@ -42,21 +43,17 @@ other blocks (design at commit CROSSED_COMMIT).
 | coarse_dac, coarse_line | range, nominal_skew_ps | 6.0 | 21.2 | -2.0 | 1.4 | 5.2 | -5.1 | -0.5 | -11.6 | 51.2 |
 | both paths | paths, path_skew_ps | 6.2 | 21.1 | -2.2 | 1.4 | 5.0 | -4.6 | -0.6 | -11.5 | 51.1 |
 
-At ss_cold_rc_low one step of the detector's bisection, 0.1 ps from its
-decision point, did not resolve within the bench's 7 ns window, so that run is
-void and its offset (13.2 ps) is the one printed before the failed step.
-
 ## Whole channel
 
 The calibrate bench was run at the crossing with the least range margin and
 at the two with the largest detector offset (nominal sample, extracted
-fine_line and bpd).
+fine_line and bpd, final design).
 
 | Crossing | Why | locked | residual_ps | uncal_ps | lock_cycles | codes |
 |---|---|---|---|---|---|---|
 | ss_hot_low | least earlier range against the planted skew | 1 | 1.6 | 105.1 | 17 | 10/21 |
-| sf_typ | largest detector offset | 1 | 14.1 | 81.3 | 17 | 12/23 |
-| ss_cold_rc_low | second largest detector offset | 1 | 12.9 | 78.4 | 17 | 12/23 |
+| ss_cold_rc_low | largest detector offset | 1 | 16.8 | 78.3 | 11 | 13/18 |
+| sf_typ | second largest detector offset | 1 | 14.1 | 81.3 | 17 | 12/23 |
 
 ## What failed
 
@@ -67,9 +64,13 @@ fine_line and bpd).
   it, and it uses 51 ps of the 401 ps earlier range there. A metal resistor of
   3.2 kohm is several mm long, so the fix is not made and the case stays in
   the pending list.
-- The detector's offset rises to 13.9 ps at sf_typ and 13.2 ps at
-  ss_cold_rc_low as drawn, inside its 15 ps row but with little margin, and
-  the void run at ss_cold_rc_low is listed.
+- The drawn detector's offset is 16.2 ps at ss_cold_rc_low against the 15 ps
+  of bpd_offset, and 14.9 ps at sf_typ. The offset grows at sf and at ss with
+  low passives, and the case stays in the pending list.
+  The channel still locks at both, with a residual of 16.8 and 14.1 ps
+  against 30 ps. With the previous detector one bisection step at
+  ss_cold_rc_low did not resolve within the bench's 7 ns, which the wider
+  latch cured.
 
 Every other figure holds its row at every crossing. The earlier range is at
 least 353 ps, against a planted skew of 105 ps at ss_hot_low plus 3 sigma of

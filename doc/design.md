@@ -137,6 +137,15 @@ load between the two states, so REF moves by less than 1 ps at the fall of
 BPD_EN (rows bpd_ref_shift and bpd_fb_shift). The detector draws about 2.4 mA
 while enabled and only leakage while disabled.
 
+As drawn, the decision point is 3.9, 10.7 and 4.3 ps late at tt, ss_cold and
+ff_hot, and the detector resolves its closest tested time difference in 1.1,
+2.7 and 0.9 ns (bpd bench, extracted). The wiring of the drawn inner nodes
+slows the latch and the stages before it, so their threshold mismatch turns
+into time. The latch, the restoring inverter and the NOR were widened against
+it, and the spread over 30 samples fell from 8.9 to 5.2 ps at one sigma, but
+mean plus 3 sigma is still 19.0 ps against 15 ps. The input pair and its tail
+set most of what is left.
+
 ## Drawn blocks
 
 Both drawn blocks are placed from the kit's device generators by short Magic
