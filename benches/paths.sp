@@ -1,9 +1,4 @@
-* Tile path against replica path at mid-code, nominal net, short
-* Whole channel with the codes held at 16/16 by kit buffers, the tile driver
-* on VDD and the nominal 1 pF net. Supplies are steady from the start, so
-* the bias is settled by the operating point; the skew is read on the fifth
-* reference edge. path_skew_ps is CLK_FB crossing half of its supply less REF
-* crossing VDD/2, so a late tile is positive.
+* Tile path against replica path at mid-code on the nominal net
 .include spice/deskew.spice
 .include benches/tile_net.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

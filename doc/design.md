@@ -74,7 +74,10 @@ and crossing (range bench, schematic), well below 15 fine steps.
 
 The paths bench holds both paths at mid-code on the nominal net and prints
 their skew. Its 30-sample row reads 157 ps at three sigma about the mean
-(mean 15 ps, sigma 47.5 ps; tt, extracted fine_line and bpd). The 100-sample
+(mean 15 ps, sigma 47.5 ps; tt, extracted fine_line and bpd). The figure carries
+the sampling spread of 30 samples: the same bench with its lines in another
+order drew other samples and read 186 ps. The 100-sample run is the better
+estimate of the spread. The 100-sample
 run is `make paths_mismatch`, and its last result is in the table below
 (mean less 3 sigma -143.2 ps, mean plus 3 sigma +158.0 ps).
 

@@ -222,3 +222,29 @@ reads its device sizes from spice/bpd.spice. A changed schematic was simulated
 with the old drawing (bpd bench at the crossings gave the old figures).
 Fix: the layout rule removes the old GDS first and depends on the block's
 schematic too.
+
+## Supply above 80 uA after the coarse rework
+Cause: the steered feet, the 8 uA reference and a VSP copy at half of the VSN
+current raised the locked supply to 83.0 uA at tt (calibrate bench, extracted
+fine_line, first-cut detector), against the 80 uA aimed at. The first-cut
+detector's input inverters also kept switching on every edge while disabled.
+Fix: a VSP copy at a third of a VSN finger (81.3 uA), then the comparator
+detector, which draws only leakage while disabled: 78.8 uA at tt (CI run,
+extracted core).
+
+## Replica off the tile path at hot, resistive passives
+Cause: the replica net's 3.2 kohm li resistor has about a sixth of the
+temperature coefficient of the tile net's met3 and a smaller resistance corner,
+so at ff_hot_rc_high REF runs 51.2 ps ahead of the tile path on the nominal
+net (range bench, nominal_skew_ps, crossed corner), against the 30 ps of
+nominal_skew.
+Fix: not made. A metal resistor of 3.2 kohm is several mm long. The loop
+corrects the difference, which uses 51 ps of the 401 ps earlier range there,
+and the case is in the pending list.
+
+## Detector offset over 15 ps at one crossing
+Cause: the drawn detector's decision point moves to 16.2 ps at ss_cold_rc_low
+and 14.9 ps at sf_typ (bpd bench, extracted), after the latch and the stages
+before it were widened against the drawn wiring.
+Fix: not made. The channel locks at both with residuals of 16.8 and 14.1 ps
+(calibrate bench, crossed corners), and the case is in the pending list.
