@@ -1,0 +1,179 @@
+// The model with the controller's RTL on a tile net, for the model and
+// sweep benches. Plusargs choose the tables, the net, the planted skew and
+// the run.
+
+`timescale 1ns/1fs
+
+module model_bench;
+
+  localparam int SEARCH_LIMIT = 110;
+  localparam int HELD_CYCLES  = 4;
+
+  // settings
+  string tables;
+  string mode;
+  real   cnet_pf = 1.5;
+  real   drop_v = 0.1;
+  real   plant_ps = 0.0;
+
+  // supplies and bias
+  real vdd;
+  real vdd_drv;
+  real zero = 0.0;
+  real ibias = 2e-6;
+
+  // reference and reset
+  logic clk_in = 1'b0;
+  logic rst_n = 1'b0;
+
+  always #10 clk_in = ~clk_in;
+
+  // channel, tile net and controller
+  wire       clk_tile;
+  wire       net_far;
+  logic      clk_fb;
+  wire [4:0] coarse;
+  wire [4:0] fine;
+  wire       bpd_en;
+  wire       late;
+  wire       early;
+  wire       clk_ctrl;
+  wire       locked;
+  wire       range_flag;
+  wire       watchdog_flag;
+
+  deskew_model #(.TILE_NET_PF(1.0)) channel (
+    .VDD(vdd), .VSS(zero), .VDD_DRV(vdd_drv), .VDD_FB(vdd_drv), .IBIAS(ibias),
+    .CLK_IN(clk_in), .CLK_TILE(clk_tile), .CLK_FB(clk_fb),
+    .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en),
+    .LATE(late), .EARLY(early), .CLK_CTRL(clk_ctrl));
+
+  deskew_tile_net_model #(.TILE_NET_PF(1.0)) net (
+    .VDD(vdd), .VDD_DRV(vdd_drv), .NEAR(clk_tile), .FAR(net_far));
+
+  deskew_ctrl controller (
+    .CLK(clk_ctrl), .RST_N(rst_n), .LATE(late), .EARLY(early),
+    .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en),
+    .LOCKED(locked), .RANGE_FLAG(range_flag), .WATCHDOG_FLAG(watchdog_flag));
+
+  always @*
+    clk_fb = net_far;
+
+  // edge times
+  realtime clock_time;
+  realtime ref_time;
+  realtime feedback_time;
+
+  always @(posedge clk_in)
+    clock_time = $realtime;
+
+  always @(posedge channel.ref_clock)
+    ref_time = $realtime;
+
+  always @(posedge clk_fb)
+    feedback_time = $realtime;
+
+  // one search from reset
+  int  search_cycles;
+  real held_skew_ps;
+  real held_delay_ps;
+
+  task automatic search;
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk_in);
+    #3 rst_n = 1'b1;
+    search_cycles = 0;
+    while (bpd_en !== 1'b0 && search_cycles < SEARCH_LIMIT) begin
+      @(posedge clk_in);
+      search_cycles++;
+    end
+    measure_held();
+  endtask
+
+  // Skew and CLK_IN to CLK_FB delay, averaged over the held cycles
+  task automatic measure_held;
+    real skew_sum;
+    real delay_sum;
+    skew_sum = 0.0;
+    delay_sum = 0.0;
+    repeat (2) @(posedge clk_in);
+    repeat (HELD_CYCLES) begin
+      @(posedge clk_in);
+      #15;
+      skew_sum += (feedback_time - ref_time) * 1e3;
+      delay_sum += (feedback_time - clock_time) * 1e3;
+    end
+    held_skew_ps = skew_sum / HELD_CYCLES;
+    held_delay_ps = delay_sum / HELD_CYCLES;
+  endtask
+
+  task automatic use_tables(input string path);
+    channel.load_tables(path);
+    net.load_tables(path);
+    vdd = channel.table_vdd;
+    vdd_drv = vdd - drop_v;
+  endtask
+
+  task automatic report_search(input string prefix);
+    $display("%s_locked = %0d", prefix, locked === 1'b1);
+    $display("%s_range_flag = %0d", prefix, range_flag === 1'b1);
+    $display("%s_watchdog_flag = %0d", prefix, watchdog_flag === 1'b1);
+    $display("%s_coarse = %0d", prefix, coarse);
+    $display("%s_fine = %0d", prefix, fine);
+    $display("%s_search_cycles = %0d", prefix, search_cycles);
+    $display("%s_skew_ps = %.3f", prefix, held_skew_ps);
+    $display("%s_delay_ps = %.3f", prefix, held_delay_ps);
+  endtask
+
+  // runs
+  string drift_path;
+  real   sweep_from;
+  real   sweep_to;
+  real   sweep_step;
+
+  initial begin
+    if (!$value$plusargs("tables=%s", tables))
+      $fatal(1, "model bench: no +tables");
+    if (!$value$plusargs("mode=%s", mode))
+      $fatal(1, "model bench: no +mode");
+    void'($value$plusargs("cnet=%f", cnet_pf));
+    void'($value$plusargs("drop=%f", drop_v));
+    void'($value$plusargs("plant=%f", plant_ps));
+    channel.set_load(cnet_pf);
+    channel.plant_skew(plant_ps);
+    net.set_load(cnet_pf);
+    use_tables(tables);
+
+    if (mode == "lock") begin
+      search();
+      report_search("model");
+
+      // drift: the codes stay, the tables move
+      if ($value$plusargs("cold=%s", drift_path)) begin
+        use_tables(drift_path);
+        measure_held();
+        $display("model_cold_skew_ps = %.3f", held_skew_ps);
+      end
+      if ($value$plusargs("hot=%s", drift_path)) begin
+        use_tables(drift_path);
+        measure_held();
+        $display("model_hot_skew_ps = %.3f", held_skew_ps);
+      end
+    end else if (mode == "sweep") begin
+      if (!$value$plusargs("from=%f", sweep_from) || !$value$plusargs("to=%f", sweep_to)
+          || !$value$plusargs("step=%f", sweep_step) || sweep_step <= 0.0)
+        $fatal(1, "model bench: a sweep needs +from, +to and a positive +step");
+      for (int point = 0; sweep_from + point * sweep_step <= sweep_to + 1e-6; point++) begin
+        plant_ps = sweep_from + point * sweep_step;
+        channel.plant_skew(plant_ps);
+        search();
+        $display("sweep %.3f %0d %0d %0d %0d %0d %.3f", plant_ps, locked === 1'b1, range_flag === 1'b1,
+                 watchdog_flag === 1'b1, coarse, fine, held_skew_ps);
+      end
+    end else begin
+      $fatal(1, "model bench: unknown mode %s", mode);
+    end
+    $finish(0);
+  end
+
+endmodule
