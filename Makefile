@@ -12,7 +12,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 PYTHON_EXE ?= python3
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all cosim synth layout layout_png calibrate calibrate_early calibrate_mismatch paths_mismatch range fine bpd paths codes test signoff clean
+.PHONY: all cosim synth layout layout_png calibrate calibrate_early calibrate_mismatch paths_mismatch range fine bpd paths codes flow test signoff clean
 
 all: cosim synth layout
 
@@ -77,6 +77,11 @@ calibrate_mismatch: $(COSIM) $(LAYOUTS)
 
 codes:
 	tclsh benches/make_codes.tcl
+
+# Stock OpenROAD flow of the controller on sky130hd, about 3 minutes on two
+# threads; work area in build/flow
+flow:
+	tclsh flow/run.tcl
 
 test:
 	tclsh tests/run_tests.tcl
