@@ -146,7 +146,7 @@ proc bench::model {dir header netlist} {
     set tables [bench::corner_tables $dir $header $netlist]
     set corner_file [file join $dir tables.txt]
     bench::write_tables $corner_file $tables $corner_temperature \
-        "corner [bench::environment SIGNOFF_CORNER], from the tables runs in this folder"
+        "corner [bench::environment SIGNOFF_CORNER], from block runs of the model bench, extracted fine_line and bpd"
 
     # model lock, transistor lock
     set drop [expr {[bench::environment SIGNOFF_VDD] - [bench::environment SIGNOFF_VDD_DRV]}]
@@ -212,7 +212,7 @@ proc bench::sweep {dir header netlist} {
     set tables [bench::corner_tables $dir $header $netlist]
     set corner_file [file join $dir tables.txt]
     bench::write_tables $corner_file $tables [bench::environment SIGNOFF_TEMP] \
-        "corner [bench::environment SIGNOFF_CORNER], from the tables runs in this folder"
+        "corner [bench::environment SIGNOFF_CORNER], from block runs of the sweep bench, extracted fine_line and bpd"
 
     set output [bench::icarus $dir [list +tables=$corner_file +mode=sweep +cnet=1.0 +drop=0 \
         +from=$sweep::from_ps +to=$sweep::to_ps +step=$sweep::step_ps]]
