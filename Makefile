@@ -62,10 +62,10 @@ calibrate calibrate_early: $(COSIM) $(LAYOUTS)
 	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, about 5 CPU minutes"
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-# Reset 3 ns after a clock edge, four cycles after lock, then the relock;
-# benches/long.toml keeps this bench out of CI
+# Reset after lock at one corner. benches/long.toml holds this bench, so CI
+# does not run it
 reset_after_lock: $(COSIM) $(LAYOUTS)
-	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, about 10 CPU minutes"
+	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, 7 to 10 CPU minutes"
 	$(SIGNOFF) sim benches/long.toml $@ --corner $(CORNER) --samples 0
 
 range fine bpd paths: $(LAYOUTS)

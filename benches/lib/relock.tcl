@@ -1,5 +1,4 @@
-# Figures of the reset-after-lock bench: CLK_FB edges against REF edges from
-# the reset to the relock, and the codes and lock times around it
+# Figures of the reset_after_lock bench, from its waveform table and final values
 
 source [file join [file dirname [info script]] calibrate.tcl]
 
