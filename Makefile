@@ -12,7 +12,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 PYTHON_EXE ?= python3
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all cosim synth layout layout_png calibrate calibrate_early calibrate_mismatch reset_after_lock paths_mismatch range fine bpd paths codes test signoff clean
+.PHONY: all cosim synth layout layout_png calibrate calibrate_early calibrate_mismatch paths_mismatch range fine bpd paths codes test signoff clean
 
 all: cosim synth layout
 
@@ -64,6 +64,7 @@ calibrate calibrate_early: $(COSIM) $(LAYOUTS)
 
 # Reset after lock at one corner. benches/long.toml holds this bench, so CI
 # does not run it
+.PHONY: reset_after_lock
 reset_after_lock: $(COSIM) $(LAYOUTS)
 	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, 7 to 10 CPU minutes"
 	$(SIGNOFF) sim benches/long.toml $@ --corner $(CORNER) --samples 0
