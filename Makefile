@@ -62,6 +62,13 @@ calibrate calibrate_early: $(COSIM) $(LAYOUTS)
 	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, about 5 CPU minutes"
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
+# Reset after lock at one corner. benches/long.toml holds this bench, so CI
+# does not run it
+.PHONY: reset_after_lock
+reset_after_lock: $(COSIM) $(LAYOUTS)
+	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, 7 to 10 CPU minutes"
+	$(SIGNOFF) sim benches/long.toml $@ --corner $(CORNER) --samples 0
+
 range fine bpd paths: $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
