@@ -462,21 +462,26 @@ proc tables::echoed {log names} {
 }
 
 # Whole-channel calibration, the calibrate bench's deck on this header
+# Includes of the bench's own files are read in, and those of the cells,
+# the tile net and the kit come from the header and deck_includes.
 proc tables::calibrate_deck {header netlist} {
+    return [tables::deck_includes "Deskew model: whole channel calibrated on transistors" $header $netlist][join [tables::bench_lines calibrate.sp] "\n"]\n.end\n
+}
+
+proc tables::bench_lines {name} {
     variable root
-    set text {}
-    foreach name {calibrate.sp calibrate_channel.spice} {
-        set source [open [file join $root benches $name] r]
-        set lines [lrange [split [read $source] "\n"] 1 end]
-        close $source
-        foreach line $lines {
-            if {[regexp {^\s*\.(include|end)\s*} $line]} {
-                continue
-            }
-            lappend text [string map [list {$ROOT} $root] $line]
+    set source [open [file join $root benches $name] r]
+    set lines [lrange [split [read $source] "\n"] 1 end]
+    close $source
+    set result {}
+    foreach line $lines {
+        if {[regexp {^\s*\.include\s+benches/(\S+)\s*$} $line -> included] && $included ne "tile_net.spice"} {
+            lappend result {*}[tables::bench_lines $included]
+        } elseif {![regexp {^\s*\.(include|end)\y} $line]} {
+            lappend result [string map [list {$ROOT} $root] $line]
         }
     }
-    return [tables::deck_includes "Deskew model: whole channel calibrated on transistors" $header $netlist][join $text "\n"]\n.end\n
+    return $result
 }
 
 # CLK_IN to CLK_FB delay of a calibrate run, over the held cycles after

@@ -181,3 +181,125 @@ advanced to the end of it, so the event reaches the controller up to about
 several ns around the CLK_CTRL rising edge, and the codes change in the half
 cycle when the lines carry only a falling edge, far more than 8 ps from any
 compared rising edge.
+
+## Reset after lock
+
+A reset can come at any time, also while a rising edge is still in the lines.
+RST_N clears LOCKED and raises BPD_EN at once, and BPD_EN restarts CLK_CTRL.
+The codes then load 16 at the next CLK_CTRL rising edge, in the half cycle
+when the lines carry only a falling edge, and release passes two flops before
+the search starts again. No tile clock edge should be lost, doubled or cut
+short on the way.
+
+The bench reset_after_lock runs the whole channel on transistors with the
+planted late tile of the calibrate bench (1.5 pF net, tile driver 100 mV below
+VDD). It locks from the supply ramp, waits four held cycles, and then takes the
+next rising edge of CLK_IN that it sees. RST_N falls 3 ns after that edge, so
+the edge is still inside the lines, stays low for two periods and rises again.
+The run goes on until LOCKED rises again and for four held cycles after it.
+Because the edge is found in the run, the reset comes at the same point of the
+cycle at every corner, whatever the lock time. RST_N is the power-up reset's
+own PWL source, rewritten with `alter` while the transient is stopped.
+
+The post script counts CLK_FB against REF from the REF edge that the reset came
+with up to the fourth held cycle after the relock. Each REF rising edge owns a
+slot of one period centred on it. A CLK_FB pulse is a stretch above 10 % of
+VDD_DRV, and it is a whole edge if it passes 90 % once, rises through
+VDD_DRV/2 once and stays above VDD_DRV/2 for a quarter period (5 ns) at least.
+Any other pulse is a runt. A slot without a whole edge counts as a missing
+edge, every further whole edge as an extra one, and reset_edge_errors is the
+sum of missing, extra and runt edges. A runt in place of an edge therefore
+counts twice.
+
+The bench is kept out of CI, because one run takes 7 to 10 CPU minutes. Its
+entry is in benches/long.toml, which includes signoff/deskew.toml, and
+`make reset_after_lock CORNER=ss_cold` runs it at one corner on the nominal
+sample.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Reset asserted after the CLK_IN rising edge (ns) | 3.00 | 3.00 | 3.00 |
+| RST_N low (ns) | 40.0 | 40.0 | 40.0 |
+| Codes before the reset (coarse, fine) | 12, 22 | 10, 19 | 13, 21 |
+| Codes loaded under reset, after the CLK_IN rising edge (ns) | 16, 16 at 10.29 | 16, 16 at 10.41 | 16, 16 at 10.22 |
+| REF edges counted, reset to fourth held cycle after relock | 22 | 21 | 20 |
+| Whole CLK_FB edges | 22 | 21 | 20 |
+| Missing, extra, runt edges | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| Largest skew in the window (ps) | 78.0 | 140.4 | 66.9 |
+| Lock cycles from power-up | 16 | 15 | 14 |
+| Relock cycles after release | 15 | 14 | 13 |
+| Residual before the reset (ps) | 6.7 | 13.4 | 7.2 |
+| Residual after the relock (ps) | 6.7 | 13.3 | 7.1 |
+| Codes after the relock (coarse, fine) | 12, 22 | 10, 19 | 13, 21 |
+
+All three runs are the reset_after_lock bench on the nominal sample, with
+extracted fine_line and bpd and schematic netlists for the other blocks.
+
+The edges of the cycle that the reset came in were still in the lines when
+RST_N fell: REF crossed VDD/2 1.0, 1.7 and 0.6 ns later (tt, ss_cold, ff_hot).
+Their CLK_FB edge left with the locked codes and came 6.0, 12.7 and 5.7 ps
+after REF, as in the held cycles before. The codes loaded 0.26, 0.35 and
+0.20 ns after CLK_IN fell. The largest skew in the window is the uncalibrated
+skew at mid-code, which the edges after the load carry until the search moves
+the codes.
+
+The channel found the same codes as at power-up, in as many CLK_CTRL cycles
+(16 at tt, 15 at ss_cold, 14 at ff_hot). Relock cycles are counted on CLK_IN
+like lock cycles, and they read one less only because this release came 7 ns
+before a CLK_CTRL rising edge where the power-up release came 16 ns before
+one, so one CLK_IN edge fewer falls between release and lock. The mismatch
+samples were not run.
+
+## Model
+
+The real-number model (model/deskew_model.sv) has the ports of the deskew
+subcircuit, with the supplies and IBIAS as `real` inputs. A rising or falling
+CLK_IN reaches CLK_TILE after
+
+    input_ps + coarse_ps[COARSE] + fine_ps[FINE] + driver_near(load, VDD - VDD_DRV)
+
+and REF after replica_ps. The tile net model (deskew_tile_net_model) adds the
+net's own delay, driver_far less driver_near, on the way to CLK_FB. The
+detector decides when the later of REF and CLK_FB rises: LATE if CLK_FB is
+more than offset_ps behind REF, else EARLY, resolve_ps after that edge. It
+rests when both are low, and BPD_EN low holds it at rest. CLK_CTRL is the
+inverted CLK_IN, ctrl_ps later, gated by BPD_EN through the same latch as in
+the clock input. Below 90% of the tables' VDD, or with less than 1 uA of bias,
+the outputs go unknown.
+
+The tables are one text file a corner, written by model/bench.tcl from runs
+of the blocks through signoff's header and netlist of that corner, so the
+extracted fine_line and bpd are in them. Four runs side by side make them:
+
+| Run | Circuit | Gives |
+|---|---|---|
+| coarse | tile path alone (clock input, bias, DAC, coarse line, extracted fine line, driver, planted net), coarse codes 31 to 0 at fine 16, each held two cycles | coarse_ps per code |
+| fine | the same, fine codes 0 to 31 at coarse 16 | fine_ps per code |
+| anchor | whole channel at 16, 16 on the planted net, detector enabled | input_ps, coarse and fine at mid-code, driver, replica_ps, ctrl_ps |
+| driver | tile driver into 0.5, 1.0, 1.5 and 2.0 pF nets on VDD and 100 mV below | driver rows, moved so the planted row equals the anchor's |
+| detector | the bpd bench's deck | offset_ps, resolve_ps |
+
+Each coarse code is held two cycles and measured on the second, because the
+VSN line settles with a time constant near 7 ns. The sweeps leave out the
+replica's fine line and driver and the detector, which costs a third of the
+whole channel's time per cycle, and the anchor run puts every entry back on
+the whole channel at mid-code. Loads and supply drops between the driver rows
+are interpolated, and outside them the model holds the nearest row and says so
+once.
+
+The model bench then runs the model with the controller's RTL in Icarus on
+the planted tile, and the calibrate deck on transistors, and compares the
+CLK_IN to CLK_FB delay over the four held cycles after LOCKED. Each side finds
+its own codes, so an error in where the model locks (the detector's offset,
+for one) shows in delay_error_ps. For the drift, the whole channel runs at the
+model's locked codes at 0 and 85 C, those delays replace the tables' entries,
+and drift_ps is the larger move of the model's held skew from its locked
+value. The sweep bench makes the same tables and runs the model from reset at
+every planted skew from -600 to +600 ps in 10 ps steps on the nominal net.
+A skew inside the range that the tables give must lock within 30 ps, one
+outside must end with the range flag, and within 1 ps of a range end either
+ending passes.
+
+The model does not carry the VSN line's settling, so its coarse search sees
+each code settled where the transistors see it a third of a code late (F5),
+and the tile clock's falling edge takes the rising edge's delay.
