@@ -93,12 +93,17 @@ Two commands set everything up on a fresh machine and run the work:
     make test         # the project's own tests (measurement code and controller sequences)
 
 `make CORNER=ss_cold calibrate` picks another corner, and `make range`,
-`make fine`, `make bpd` and `make paths` run the other benches. The mismatch
-runs are `make calibrate_mismatch` (eight samples) and `make paths_mismatch`
-(100 samples of the two paths at mid-code). `make layout` draws the two
-blocks into build/layout, and `make layout_png` renders their pictures in
-doc/. `make signoff` runs the whole sign-off of the channel, and CI runs
-`signoff run` on every configuration in signoff/.
+`make fine`, `make bpd` and `make paths` run the other benches. `make model`
+builds the model's tables at one corner and compares the model's lock with the
+transistors', `make sweep` runs the planted-skew sweep on the model, `make
+logic` runs the controller's bench around the model and the reset test, and
+`make flow` runs the controller through the OpenROAD flow. The mismatch runs
+are `make calibrate_mismatch` (eight samples) and `make paths_mismatch` (100
+samples of the two paths at mid-code), and `make reset_after_lock` runs a
+reset after lock on transistors (outside CI). `make layout` draws the two
+blocks into build/layout, `make layout_png` renders their pictures and `make
+plots` the datasheet's curves in doc/. `make signoff` runs the whole sign-off
+of the channel, and CI runs `signoff run` on every configuration in signoff/.
 
 The tools below must be on the machine. They come with the chip image and are
 not installed by the project.
@@ -108,7 +113,8 @@ not installed by the project.
 | signoff | the project's sign-off. It runs every bench at every corner, checks the drawn blocks (DRC, LVS, extraction) and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 with d_cosim and vlnggen | every bench |
 | Verilator | the controller library for d_cosim |
-| Icarus Verilog | the controller's tests |
+| Icarus Verilog | the controller's tests, the model and the logic bench |
+| OpenROAD with its flow scripts in $FLOW_HOME | the controller's place and route (`make flow` and the flow bench) |
 | Yosys with read_slang | the synthesis check of the controller |
 | Magic and Netgen | drawing the layouts, and the sign-off's extraction and LVS |
 | KLayout's Python module ($PYTHON_EXE) | the layout pictures (`make layout_png` only) |
@@ -122,6 +128,8 @@ not installed by the project.
 | spice/ | one subcircuit a block, and the top level deskew.spice |
 | layout/ | the Magic scripts of the drawn blocks and the picture renderer |
 | rtl/ | the controller, its counter and the d_cosim wrapper |
+| model/ | the real-number model, its bench top and the scripts that make its tables |
+| flow/ | the OpenROAD flow script of the controller, its config and SDC |
 | benches/ | the ngspice decks, the tile net model and the post scripts |
 | signoff/ | the configurations (channel, bpd, fine_line), the locked limits and corners, and the pending list |
 | corners/ | the crossed corners, run outside CI |

@@ -248,3 +248,26 @@ and 14.9 ps at sf_typ (bpd bench, extracted), after the latch and the stages
 before it were widened against the drawn wiring.
 Fix: not made. The channel locks at both with residuals of 16.8 and 14.1 ps
 (calibrate bench, crossed corners), and the case is in the pending list.
+
+## Model tile clock unknown on every rising edge
+Cause: Icarus 13 returned 1 from `$isunknown` on the concatenation of CLK_IN
+and the two code buses while every bit was known, so the model drove
+CLK_TILE unknown at each rising CLK_IN and the logic bench's reset cases saw
+tile clock phases of 6 ns. Fix: the model tests for unknown bits with a
+reduction XOR compared with `1'bx`, and the logic bench checks the tile
+clock's shortest phase in its reset cases.
+
+## BPD_EN missed its output budget in the flow
+Cause: the detector enable's flop has an asynchronous set, so synthesis used
+dfstp_1, 1.31 ns from clock to Q at the slow corner with the derate, and the
+flow bench read -0.01 ns of setup slack against the 2 ns that BPD_EN and the
+codes get after CLK_CTRL. The resizer never swaps a flop's type. Fix: the
+flow's config keeps every flop with a set input out (dfstp, dfsbp, dfbbp,
+dfbbn), so synthesis uses a reset flop and an inverter, and the setup slack is
++0.197 ns.
+
+## Reset bound failed on the path to BPD_EN
+Cause: OpenSTA takes an output delay off a set_max_delay that ends at that
+port, so the 10 ns bound from RST_N to BPD_EN failed by 8.66 ns. Fix: a
+separate RST_N to BPD_EN bound, raised by BPD_EN's output delay, leaves the
+port the same 10 ns.
