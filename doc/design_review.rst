@@ -60,8 +60,12 @@ that covers it now.
      - serious
      - Reset clears LOCKED and raises BPD_EN at once. The codes load 16 at
        the next CLK_CTRL rising edge, and release passes two flops.
-     - Icarus cases reset_after_lock and reset_mid_search. The recorded
-       transistor run of a reset, counting CLK_FB edges, is still open.
+     - Icarus cases reset_after_lock and reset_mid_search, in the
+       controller's tests and in the logic bench around the model. The
+       reset_after_lock bench on transistors (`make reset_after_lock`,
+       outside CI) asserts RST_N 3 ns after a CLK_IN edge four cycles after
+       lock: no missing, extra or runt CLK_FB edge at tt, ss_cold and
+       ff_hot, and the same codes after the relock (doc/design.md).
    * - R6
      - The replica's full-size first stage drove a 1/16 second stage and ran
        25 to 125 ps ahead of the tile path.
@@ -108,8 +112,9 @@ that covers it now.
      - After a coarse freeze at 0 or 31 the fine search runs as usual. The
        range flag is set, and LOCKED stays low, only if the fine counter
        also ends at an extreme without a sign change.
-     - Icarus cases fine_covers_late and fine_covers_early. The 300 ps
-       runs at ss_cold on the model wait for the model.
+     - Icarus cases fine_covers_late and fine_covers_early, and the rows
+       model_late_300 and model_early_300 of the sweep bench at ss_cold: both
+       tiles lock on the model without a flag (CI run in the README).
    * - S3
      - The model was to be compared at the transistors' codes, so an error
        in where the model itself would lock (for example an ideal detector,
@@ -118,12 +123,13 @@ that covers it now.
      - The model runs its own search, with the detector offset that the bpd
        bench gives at the same corner, and delay_error_ps compares the
        locked delays that each side reaches by itself.
-     - Open: the model is not built yet, and the rule stands in its pending
-       entry.
+     - model bench at every corner: the model locks by its own search with
+       the bpd bench's offset of that corner, and delay_error_ps compares
+       its locked CLK_IN to CLK_FB delay with the transistors' (row
+       model_delay, CI run in the README).
 
 Each row's figures at every corner, from the last CI run, are in the
-README's results table. R5's transistor run and S2's and S3's model runs
-wait for parts that are not built.
+README's results table. R5's transistor run is recorded in doc/design.md.
 
 Cases that held up under review: the sampling window and code update timing
 at both code extremes, metastability at lock, the 38-cycle worst-case
