@@ -12,7 +12,8 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 PYTHON_EXE ?= python3
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all cosim synth layout layout_png calibrate calibrate_early calibrate_mismatch paths_mismatch range fine bpd paths codes test signoff clean
+.PHONY: all cosim synth layout layout_png calibrate calibrate_early calibrate_mismatch paths_mismatch range fine bpd paths codes test signoff clean \
+	plots plot_coarse plot_fine plot_calibration plot_mismatch plot_tools
 
 all: cosim synth layout
 
@@ -80,6 +81,50 @@ codes:
 
 test:
 	tclsh tests/run_tests.tcl
+
+# Datasheet curves in doc/, from their own runs in build/plots. Each plot_*
+# redraws from the runs it finds, and a run is made again only when its deck
+# or a block has changed, or after its folder has been removed. Each run
+# already takes two cores, so call these without make -j.
+PLOTS := build/plots
+PLOT_CORNERS := tt,ss_cold,ff_hot
+PLOT_SAMPLES := 100
+PLOT_SIM = $(SIGNOFF) sim $(CONFIG) $(1) --out $(PLOTS)/$(1) -j 2 $(2) || { rm -rf $(PLOTS)/$(1); exit 1; }
+PLOT_DRAW = tclsh doc/plots/plots.tcl $(1) $(PLOTS) $(PLOTS)/data $(2) && gnuplot doc/plots/$(3).gp
+
+plots: plot_coarse plot_fine plot_calibration plot_mismatch
+	@echo "plots: doc/coarse_delay.png doc/fine_delay.png doc/calibration_skew.png doc/path_mismatch.png"
+
+plot_coarse: $(PLOTS)/range/spec/values.csv | plot_tools
+	$(call PLOT_DRAW,coarse,,coarse_delay)
+
+plot_fine: $(PLOTS)/fine/spec/values.csv | plot_tools
+	$(call PLOT_DRAW,fine,,fine_delay)
+
+plot_calibration: $(PLOTS)/calibrate/spec/values.csv | plot_tools
+	$(call PLOT_DRAW,calibration,,calibration_skew)
+
+plot_mismatch: $(PLOTS)/paths/spec/values.csv | plot_tools
+	$(call PLOT_DRAW,mismatch,$(PLOT_SAMPLES),path_mismatch)
+
+$(PLOTS)/range/spec/values.csv: benches/range.sp benches/range.codes benches/tile_net.spice spice/*.spice $(LAYOUTS)
+	$(call PLOT_SIM,range,--corner $(PLOT_CORNERS) --samples 0)
+
+$(PLOTS)/fine/spec/values.csv: benches/fine.sp benches/fine.codes benches/tile_net.spice spice/*.spice $(LAYOUTS)
+	$(call PLOT_SIM,fine,--corner $(PLOT_CORNERS) --samples 0)
+
+$(PLOTS)/calibrate/spec/values.csv: benches/calibrate.sp benches/calibrate_channel.spice benches/tile_net.spice spice/*.spice $(LAYOUTS) $(COSIM)
+	@echo "calibrate at tt for the skew curve, about 5 CPU minutes"
+	$(call PLOT_SIM,calibrate,--corner tt --samples 0)
+
+$(PLOTS)/paths/spec/values.csv: benches/paths.sp benches/tile_net.spice spice/*.spice $(LAYOUTS)
+	@echo "paths at tt over $(PLOT_SAMPLES) mismatch samples, about 30 CPU minutes"
+	$(call PLOT_SIM,paths,--corner tt --samples $(PLOT_SAMPLES))
+
+# gnuplot from Debian's packages when the machine has none
+plot_tools:
+	@command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox \
+		|| { apt-get update && apt-get install -y gnuplot-nox; }
 
 signoff: $(COSIM) $(LAYOUTS)
 	$(SIGNOFF) run $(CONFIG)
