@@ -3,8 +3,6 @@
 source [file join [file dirname [info script]] .. .. benches lib paths.tcl]
 source [file join [file dirname [info script]] .. .. benches lib calibrate.tcl]
 
-package require csv
-
 namespace eval curves {}
 
 # Per-code delays of one range or fine run folder, as paths::delays returns them
@@ -85,46 +83,36 @@ proc curves::calibrate_skews {folder} {
     return [dict create skews $skews figures $figures]
 }
 
-# Values of one row over its runs, in the order of a values.csv written by
-# signoff sim. Rows of other names are skipped.
-proc curves::read_values {path row} {
+# Figure printed as "NAME = NUMBER" in one run's log, as a deck's echo
+# writes it. A figure printed twice or not at all is an error.
+proc curves::read_printed {path name} {
     if {![file readable $path]} {
         error "curves: no file $path"
     }
     set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
+    set text [read $channel]
     close $channel
-    if {[llength $lines] < 2} {
-        error "curves: $path holds no values"
-    }
-
-    set header [csv::split [lindex $lines 0]]
-    foreach column {row value} {
-        set index($column) [lsearch -exact $header $column]
-        if {$index($column) < 0} {
-            error "curves: $path has no column $column"
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> key value] && $key eq $name} {
+            if {![waves::is_number $value]} {
+                error "curves: $path: $name is '$value', not a number"
+            }
+            lappend found $value
         }
     }
+    if {[llength $found] != 1} {
+        error "curves: $path prints $name [llength $found] times, expected once"
+    }
+    return [lindex $found 0]
+}
 
+# One printed figure from every sample folder CORNER_sample_1 to _COUNT of a
+# bench's runs
+proc curves::sample_values {folder corner count name} {
     set result {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [csv::split $line]
-        if {[llength $fields] != [llength $header]} {
-            error "curves: $path line $number has [llength $fields] fields, expected [llength $header]"
-        }
-        if {[lindex $fields $index(row)] ne $row} {
-            continue
-        }
-        set value [lindex $fields $index(value)]
-        if {![waves::is_number $value]} {
-            error "curves: $path line $number: '$value' is not a number"
-        }
-        lappend result $value
-    }
-    if {[llength $result] == 0} {
-        error "curves: $path has no value of row $row"
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        lappend result [curves::read_printed [file join $folder ${corner}_sample_$sample run.log] $name]
     }
     return $result
 }

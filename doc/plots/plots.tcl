@@ -86,10 +86,10 @@ if {[catch {
                 [llength [dict get $result skews]]]
         }
         mismatch {
-            set values [curves::read_values [file join $runs paths spec values.csv] path_mismatch]
-            if {[llength $values] != $samples} {
-                error "[llength $values] values of path_mismatch, expected $samples"
+            if {![string is integer -strict $samples] || $samples < 2} {
+                error "give the number of samples"
             }
+            set values [curves::sample_values [file join $runs paths spec paths] tt $samples path_skew_ps]
             lassign [curves::mean_sigma $values] mean sigma
             set lines [list "# bin_centre_ps count"]
             foreach row [curves::histogram $values 20] {
@@ -97,7 +97,7 @@ if {[catch {
             }
             write_file [file join $data path_mismatch.dat] [join $lines "\n"]\n
             write_file [file join $data path_mismatch.vars] [format \
-                "samples = %d\nmean = %.2f\nsigma = %.2f\nlowest = %.2f\nhighest = %.2f\n" \
+                "samples = %d\nmean = %.4f\nsigma = %.4f\nlowest = %.4f\nhighest = %.4f\n" \
                 [llength $values] $mean $sigma [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
             puts [format "mismatch tt: %d samples, mean %.1f ps, sigma %.1f ps, %.1f to %.1f ps, 3 sigma about the mean %.1f to %.1f ps" \
                 [llength $values] $mean $sigma [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] \

@@ -81,16 +81,18 @@ proc curves_tests::test_mean_sigma_known_answer {} {
     testing::expect_error {curves::mean_sigma {3}} "*two values*" "one value"
 }
 
-proc curves_tests::test_read_values {} {
+proc curves_tests::test_read_printed {} {
     variable cases
-    set values [curves::read_values [file join $cases values_small.csv] path_mismatch]
-    testing::expect_equal $values {12.5 -40.25 88} "path_skew_ps in file order"
-    testing::expect_error {curves::read_values [file join $cases values_small.csv] missing_row} \
-        "*no value of row missing_row*" "figure not in the file"
-    testing::expect_error {curves::read_values [file join $cases values_garbled.csv] path_mismatch} \
-        "*line 3*" "garbled value"
-    testing::expect_error {curves::read_values [file join $cases no_such_values.csv] path_mismatch} \
-        "*no file*" "missing file"
+    testing::expect_near [curves::read_printed [file join $cases printed_run.log] path_skew_ps] -40.25 1e-9 "printed figure"
+    testing::expect_near [curves::read_printed [file join $cases printed_run.log] tile_delay_ps] 3986.3 1e-9 "second figure"
+    testing::expect_error {curves::read_printed [file join $cases printed_run.log] replica_delay_ps} \
+        "*0 times*" "figure not printed"
+    testing::expect_error {curves::read_printed [file join $cases printed_twice.log] path_skew_ps} \
+        "*2 times*" "figure printed twice"
+    testing::expect_error {curves::read_printed [file join $cases printed_garbled.log] path_skew_ps} \
+        "*not a number*" "garbled figure"
+    testing::expect_error {curves::read_printed [file join $cases no_such_run.log] path_skew_ps} \
+        "*no file*" "missing log"
 }
 
 proc curves_tests::test_garbled_run_folder_fails {} {
@@ -101,7 +103,7 @@ proc curves_tests::test_garbled_run_folder_fails {} {
     testing::expect_error {curves::calibrate_skews $folder} "*not a number*" "calibrate from a garbled run"
 }
 
-# plots.tcl in a scratch tree: runs/paths/spec/values.csv and a data folder
+# plots.tcl in a scratch tree of three paths samples and a data folder
 proc curves_tests::plots {arguments} {
     variable cases
     set script [file join $cases .. .. doc plots plots.tcl]
@@ -113,21 +115,28 @@ proc curves_tests::test_plots_script {} {
     set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
     set scratch [file join $temporary plots_script_[pid]]
     file delete -force $scratch
-    file mkdir [file join $scratch runs paths spec]
-    file copy [file join $cases values_small.csv] [file join $scratch runs paths spec values.csv]
+    set runs [file join $scratch runs]
+    foreach sample {1 2 3} skew {12.5 -40.25 88} {
+        set folder [file join $runs paths spec paths tt_sample_$sample]
+        file mkdir $folder
+        set channel [open [file join $folder run.log] w]
+        puts $channel "path_skew_ps = $skew"
+        close $channel
+    }
     set data [file join $scratch data]
 
-    testing::expect_equal [plots [list mismatch [file join $scratch runs] $data 3]] 0 "three samples"
+    testing::expect_equal [plots [list mismatch $runs $data 3]] 0 "three samples"
     set channel [open [file join $data path_mismatch.vars] r]
     set vars [read $channel]
     close $channel
-    testing::expect_equal [string match "samples = 3\nmean = 20.08\n*" $vars] 1 "mean in $vars"
+    testing::expect_equal [string match "samples = 3\nmean = 20.0833\nsigma = 64.4604\nlowest = -40.2500\nhighest = 88.0000\n" $vars] 1 "vars $vars"
 
-    testing::expect_equal [plots [list mismatch [file join $scratch runs] $data 100]] 1 "fewer samples than asked"
+    testing::expect_equal [plots [list mismatch $runs $data 4]] 1 "fewer samples than asked"
+    testing::expect_equal [plots [list mismatch $runs $data]] 1 "no sample count"
     foreach plot {coarse fine calibration} {
-        testing::expect_equal [plots [list $plot [file join $scratch runs] $data]] 1 "$plot with no run"
+        testing::expect_equal [plots [list $plot $runs $data]] 1 "$plot with no run"
     }
-    testing::expect_equal [plots [list other [file join $scratch runs] $data]] 1 "unknown plot"
+    testing::expect_equal [plots [list other $runs $data]] 1 "unknown plot"
     file delete -force $scratch
 }
 

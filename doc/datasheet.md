@@ -1,0 +1,221 @@
+# Veelock deskew channel datasheet
+
+Veelock is a hard clock-deskew channel for SKY130. It takes the chip's 50 MHz
+reference, delays it through a coarse and a fine delay line and drives the
+clock net of one compute tile. At power-up the channel calibrates itself. A
+bang-bang detector compares the far end of the tile net (CLK_FB) with REF, the
+output of a replica of the same path held at mid-code, and the controller steps
+the codes until the two rising edges line up. The controller then powers the
+detector down, holds the codes and raises LOCKED. From then on the channel
+draws only its bias and switching current.
+
+The channel is delivered as the analog macro `deskew` (spice/deskew.spice) and
+the synthesizable controller `deskew_ctrl` (rtl/deskew_ctrl.sv) for
+sky130_fd_sc_hd. The chip team places both, wires the tile net from CLK_TILE
+back to CLK_FB, and supplies the bias current and the reset.
+
+## Block diagram
+
+    CLK_IN -> clock_input -+-> coarse line (COARSE) -> fine line (FINE) -> tile_driver -> CLK_TILE ~~ tile net ~~> CLK_FB -+
+                           |                                                                                            |
+                           +-> coarse line (16) ----> fine line (16) ----> replica_driver, 1/16 net -> REF -----------> bpd -> LATE, EARLY
+                           |                                                                                            |
+                           +-> CLK_CTRL, stopped with BPD_EN ----------------> deskew_ctrl <---------------------------+
+                                                                                   |
+                                                          COARSE[4:0], FINE[4:0], BPD_EN, LOCKED, RANGE_FLAG, WATCHDOG_FLAG
+
+Both coarse lines are current-starved inverters whose current comes from a
+5-bit DAC. Both DACs share one PMOS reference, so its mismatch moves the two
+paths alike. The fine line is two inverters loaded by binary-weighted
+varactors, starved from a fixed copy of IBIAS so that its step follows the
+coarse step over corners. The tile driver is four tapered inverters on their
+own supply (VDD_DRV). The replica driver copies the tile driver's first stage
+at full size and the rest at 1/16, into a 1/16 copy of the nominal tile net.
+
+A positive skew means that CLK_FB is late against REF. A larger code gives a
+longer delay on both lines.
+
+## Operation
+
+1. Ramp the supplies with RST_N low. The detector is enabled during reset, so
+   CLK_CTRL runs and the controller's reset synchronizer is clocked.
+2. Release RST_N. The controller ignores two decisions, then steps COARSE once
+   a reference cycle from 16 toward the detector's decision until the decision
+   changes sign, and does the same with FINE.
+3. The controller drops BPD_EN, which powers the detector down and stops
+   CLK_CTRL, and raises LOCKED. The codes are held until the next reset.
+
+The codes change in the half cycle after a falling reference edge, while the
+lines carry no rising edge, so a code step never lands on a compared edge.
+The worst-case search is 38 cycles. A fine search that ends at a code extreme
+sets RANGE_FLAG instead of LOCKED, and a search still running after 96 cycles
+stops with WATCHDOG_FLAG. A raised flag means that the channel did not lock,
+most likely because the tile's skew is outside the correction range. To calibrate again, assert RST_N.
+
+## Pins
+
+Ports of the `deskew` subcircuit:
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDD | supply | 1.8 V | core supply of the lines, the bias, the replica path and the detector |
+| VSS | ground | | common ground |
+| VDD_DRV | supply | 1.8 V | tile driver supply, up to 100 mV below VDD |
+| VDD_FB | supply | 1.8 V | rail of CLK_FB, tied to VDD_DRV, since the detector judges CLK_FB at VDD_FB/2 |
+| IBIAS | input | current | bias current, 2 uA sourced into the pin by the chip |
+| CLK_IN | input | VDD | 50 MHz reference clock |
+| CLK_TILE | output | VDD_DRV | delayed clock into the near end of the tile net |
+| CLK_FB | input | VDD_FB | far end of the tile net, back to the detector |
+| COARSE4 to COARSE0 | input | VDD | coarse code of the tile path, from deskew_ctrl |
+| FINE4 to FINE0 | input | VDD | fine code of the tile path, from deskew_ctrl |
+| BPD_EN | input | VDD | enables the detector and CLK_CTRL, from deskew_ctrl |
+| LATE | output | VDD | high when CLK_FB came after REF |
+| EARLY | output | VDD | high when CLK_FB came before REF |
+| CLK_CTRL | output | VDD | inverted reference for deskew_ctrl, stopped while BPD_EN is low |
+
+Ports of `deskew_ctrl`:
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | from CLK_CTRL |
+| RST_N | input | asynchronous reset, active low; release starts a calibration |
+| LATE, EARLY | input | from the detector |
+| COARSE[4:0], FINE[4:0] | output | delay codes, 16 during reset |
+| BPD_EN | output | high during reset and the search |
+| LOCKED | output | the search has ended with a sign change of the decision and the codes are held |
+| RANGE_FLAG | output | the fine search ended at a code extreme |
+| WATCHDOG_FLAG | output | the search did not end within 96 cycles |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| VDD_DRV and VDD_FB below VDD | 0 | 0 | 100 | mV |
+| Temperature | 0 | 27 | 85 | C |
+| CLK_IN frequency | | 50 | | MHz |
+| IBIAS, sourced by the chip | | 2 | | uA |
+| Tile net resistance | | 200 | | ohm |
+| Tile net capacitance | | 1.0 | 1.5 | pF |
+
+The benches model the tile net as a pi section of kit met3 and MIM
+capacitors, 200 ohm at nominal, half of the capacitance at each end. The
+nominal net is 1.0 pF with VDD_DRV at VDD. When skew is planted for the
+calibration runs, the net is 1.5 pF and VDD_DRV and VDD_FB are 100 mV below
+VDD, which makes the tile late. Every corner is run with the 100 mV drop
+(VDD_DRV at 1.70, 1.52 and 1.88 V).
+
+## Electrical characteristics
+
+The figures below come from the last CI run (`signoff run` on a clean clone
+of commit ae0d744), as listed in the Results section of the project's
+overview ("Veelock deskew channel"). The typical column is the tt corner
+(1.8 V, 27 C). Min and max are taken over the corners tt, ss_cold (ss,
+1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). In every bench the detector and the fine line are the extracted
+netlists of their drawn layouts and the other blocks are schematics with
+estimated wire loads ("extracted core").
+
+| Parameter | Conditions | Min | Typ | Max | Unit | View | Run |
+|---|---|---|---|---|---|---|---|
+| Locks | 1.5 pF net, VDD_DRV 100 mV low, every corner | | yes | | | extracted core | calibrate |
+| Locks, early tile | 0.5 pF net, VDD_DRV at VDD, ff_hot | | yes | | | extracted core | calibrate_early |
+| Skew before calibration | 1.5 pF net, VDD_DRV 100 mV low | 60.3 | 78.0 | 140.3 | ps | extracted core | calibrate, uncal_ps |
+| Residual skew after lock | as above | 6.7 | 6.7 | 13.4 | ps | extracted core | calibrate, residual_ps |
+| Residual skew, 8 mismatch samples | as above, tt | 2.0 | | 19.6 | ps | extracted core | calibrate, 8 samples |
+| Lock time | as above, from reset release | 14 | 16 | 16 | cycles | extracted core | calibrate, lock_cycles |
+| Supply current after lock | VDD, VDD_FB and IBIAS, without the tile driver | 73.6 | 78.8 | 89.3 | uA | extracted core | calibrate, idd_locked_ua |
+| Correction range, earlier | tile path at mid-code less its shortest delay | 401.4 | 408.4 | 409.2 | ps | extracted core | range, earlier_ps |
+| Correction range, later | longest delay less mid-code | 481.4 | 499.0 | 507.0 | ps | extracted core | range, later_ps |
+| Largest coarse step | fine 16 | 33.6 | 33.8 | 34.7 | ps | extracted core | range |
+| Fine range | coarse 16 | 105.2 | 118.3 | 125.4 | ps | extracted fine_line | fine, range_ps |
+| Fine step | adjacent codes, coarse 16 | 3.26 | | 4.16 | ps | extracted fine_line | fine, min_step_ps and max_step_ps |
+| Fine range over largest coarse step | | 3.30 | 3.62 | 3.69 | | extracted core | range, fine_to_coarse |
+| Path skew at mid-code | 1.0 pF net, VDD_DRV at VDD | 3.9 | 3.9 | 11.3 | ps | extracted core | range, nominal_skew_ps |
+| Path mismatch at mid-code, 3 sigma about the mean | 1.0 pF net, tt, 30 samples | -127.9 | | 157.1 | ps | extracted core | paths, path_skew_ps |
+| Detector offset | planted CLK_FB edge | 3.9 | 3.9 | 10.7 | ps | extracted bpd | bpd, offset_ps |
+| Detector offset, 3 sigma about the mean | tt, 30 samples | -12.1 | | 19.0 | ps | extracted bpd | bpd, offset_ps |
+| REF shift when BPD_EN falls | | -0.81 | -0.64 | -0.50 | ps | extracted bpd | bpd, ref_shift_ps |
+
+The lock time in ns is the cycle count times 20 ns, so about 320 ns at tt.
+A coarse step of the search can freeze up to a third of a code late while
+the VSN line settles, and the fine search covers it. Note that the detector
+offset over mismatch (19.0 ps at mean plus 3 sigma) is outside the 15 ps the
+specification asks for, and the item is still open.
+
+Supply current after lock at each corner:
+
+| Corner | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VDD, VDD_FB and IBIAS after lock (uA) | 78.8 | 73.6 | 89.3 |
+
+The tile driver's current is not included, since it is set by the tile net.
+The detector draws about 2.4 mA while it is enabled, which is only during
+reset and the search (Design of the deskew channel, section Detector).
+
+The channel was verified with the tile net at 200 ohm nominal and 0.5 pF
+(calibrate_early, ff_hot only, VDD_DRV at VDD), 1.0 pF (range, fine, paths,
+every corner) and 1.5 pF (calibrate, every corner, VDD_DRV and VDD_FB 100 mV
+low). Other loads have not been simulated.
+
+## Curves
+
+The curves are drawn by `make plots` from runs of their own (`signoff sim` on
+the design of commit 44d3739, nominal sample unless stated) and are committed
+with their generator in doc/plots/. Their figures agree with the CI run's
+wherever both have one.
+
+![Tile path delay against coarse code](coarse_delay.png)
+
+The delay of the tile path from CLK_IN to CLK_FB grows with the coarse code,
+a little faster at the long end because the starving current falls there. At
+fine 16 on the nominal net it runs from 3657 to 4438 ps at tt, 4407 to 5192 ps
+at ss_cold and 3288 to 4056 ps at ff_hot, about 780 ps at every corner, and
+the largest step is 33.6 to 34.7 ps (range bench, schematic coarse path,
+extracted fine_line and bpd).
+
+![Fine line delay against fine code](fine_delay.png)
+
+The fine bench drives the fine line alone from the coarse line at 16 and loads
+it with the tile driver, so the curve is the fine line's own delay. It rises
+by 118.3 ps over the 31 steps at tt, 125.4 ps at ss_cold and 105.2 ps at
+ff_hot, with steps between 3.26 and 4.16 ps (fine bench, extracted
+fine_line).
+
+![Skew on each reference cycle of a calibration](calibration_skew.png)
+
+This is a calibration at tt with the planted late tile. The skew is 78.0 ps
+at mid-code before release. After the reset synchronizer and the two ignored
+decisions, the coarse search steps down from 16 to 12. The last coarse step
+is still settling when the decision changes sign, so the skew goes on to
+-16.8 ps, and the fine search steps up from 16 to 22 to take it back. The
+channel locks 16 cycles after release and holds 6.4 to 6.7 ps (calibrate
+bench, tt, schematic coarse path, extracted fine_line and bpd).
+
+![Path mismatch over 100 samples](path_mismatch.png)
+
+The paths bench holds both paths at mid-code on the nominal net and prints
+the skew of CLK_FB against REF before any calibration. Over 100 fixed-seed
+samples it has a mean of 7.4 ps and a sigma of 50.2 ps, and the samples run
+from -84.4 to +122.3 ps. Three sigma about the mean is -143.2 to +158.0 ps,
+which the loop must correct on top of the tile's own skew (paths bench, tt,
+100 samples, schematic coarse path, extracted fine_line and bpd). The CI row
+uses 30 samples and reads -127.9 to 157.1 ps.
+
+## Drawn blocks
+
+The detector and the fine line are drawn from the PDK's device generators.
+The other blocks exist as schematics only, so the channel's total area is not
+known yet.
+
+| Block | Area | Instances |
+|---|---|---|
+| bpd | 4969 um2 | 1 |
+| fine_line | 3286 um2 | 2 (tile and replica path) |
+
+![Detector layout](layout_bpd.png)
+
+![Fine line layout](layout_fine_line.png)
+
+## Model
+
+This section is written with the model.
