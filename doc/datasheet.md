@@ -218,4 +218,45 @@ known yet.
 
 ## Model
 
-This section is written with the model.
+model/deskew_model.sv is a timed real-number model of the `deskew` macro for
+chip simulations in SystemVerilog. It has the macro's ports, with VDD, VSS,
+VDD_DRV, VDD_FB and IBIAS as `real` inputs (volts and amperes) and the codes
+as 5-bit buses, and it runs with the RTL of `deskew_ctrl` as it is. A rising
+CLK_IN reaches CLK_TILE after the input buffer, the coarse line at COARSE, the
+fine line at FINE and the driver into the tile net, and REF after the replica
+path. While BPD_EN is high the detector raises LATE or EARLY from the time
+between REF and CLK_FB, with the offset and resolution time of the bpd bench,
+and CLK_CTRL runs. The model needs model/deskew_tables.svh on the include path.
+
+| Parameter or call | Use |
+|---|---|
+| TABLES | path of one corner's table file, read at time zero |
+| TILE_NET_PF | the tile net's capacitance, which sets the driver's delay |
+| load_tables(path) | reads another corner's tables during the run |
+| set_load(pf) | changes the tile net's capacitance during the run |
+
+The chip's own net model goes between CLK_TILE and CLK_FB. Where the chip has
+none, deskew_tile_net_model adds the delay of the 200 ohm bench net of the
+same capacitance. VDD_DRV below VDD lengthens the driver's delay as the tables
+give it for 0 and 100 mV. Loads from 0.5 to 2.0 pF are tabled, and outside
+them the model holds the nearest row and prints a line once. Below 90% of
+the tables' VDD, or with less than 1 uA into IBIAS, every output goes unknown.
+
+    deskew_model #(.TABLES("tables_tt.txt"), .TILE_NET_PF(1.2)) channel (
+      .VDD(vdd), .VSS(0.0), .VDD_DRV(vdd_drv), .VDD_FB(vdd_drv), .IBIAS(2e-6),
+      .CLK_IN(reference), .CLK_TILE(tile_clock), .CLK_FB(tile_clock_far),
+      .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en),
+      .LATE(late), .EARLY(early), .CLK_CTRL(clk_ctrl));
+
+The tables are written for each corner by the model bench from block runs
+through the sign-off's models of that corner, with the extracted detector and
+fine line. `make model CORNER=ss_cold` leaves them in
+build/signoff/deskew.sim.model/spec/model/ss_cold/tables.txt. The model does
+not carry the settling of the coarse DAC's line after a code step, and the
+tile clock's falling edge takes the rising edge's delay, so the duty cycle is
+not modelled.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | View | Run |
+|---|---|---|---|---|---|---|---|
+| Locked CLK_IN to CLK_FB delay, model less transistors | planted tile, each side by its own search | @MODEL_MIN@ | @MODEL_TYP@ | @MODEL_MAX@ | ps | model against extracted core | model, delay_error_ps |
+| Skew drift after lock, 0 to 85 C | codes held at lock | @DRIFT_MIN@ | @DRIFT_TYP@ | @DRIFT_MAX@ | ps | model | model, drift_ps |
