@@ -28,13 +28,16 @@ corners.
 ## Results
 
 The table is taken from one run of `.ci/run` on a clean clone of commit
-ae0d744 (`signoff run` on signoff/bpd.toml, signoff/deskew.toml and
+0321c9a (`signoff run` on signoff/bpd.toml, signoff/deskew.toml and
 signoff/fine_line.toml). In the channel's benches bpd and fine_line are the
 extracted netlists of their drawn layouts, and every other block is its
 schematic with estimated wire loads. That is the view named "extracted core"
 below. Each drawn block's own configuration passes its DRC, LVS and
 extraction (SIGNOFF PASS for bpd and fine_line). The channel's verdict is
-SIGNOFF OPEN: the items that fail are all in signoff/pending.
+SIGNOFF OPEN: the one row that fails, bpd_offset_mismatch, is in
+signoff/pending with three recorded attempts. The model's rows compare the
+model, with tables from block runs of the extracted core at the same corner,
+against the transistors.
 
 | Row | Bench, figure | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,14 +63,26 @@ SIGNOFF OPEN: the items that fail are all in signoff/pending.
 | bpd_fb_shift | bpd, fb_shift_ps | -1 to 1 ps | -0.03 | -0.05 | -0.02 | extracted bpd | met (project row) |
 | path_mismatch | paths, path_skew_ps, 3 sigma about the mean of 30 samples at tt | -200 to 200 ps | -127.9 to 157.1 | | | extracted core | met (project row) |
 | residual_rms | calibrate, residual_sq_ps2, mean of 8 samples | 64 ps2 max | 86.1 | | | extracted core | stretch, missed |
-| model_delay, drift | model | 10 ps, 40 ps | | | | | open: no model yet |
-| logic_bench, logic_reset | logic | 0 | | | | | open: no logic bench yet |
-| flow_setup, flow_hold, flow_violations | flow | 0 | | | | | open: no flow script yet |
+| model_delay | model, delay_error_ps | 10 ps max | 1.40 | 2.75 | 2.51 | model against extracted core | met |
+| drift | model, drift_ps | 40 ps max | 16.7 | 38.8 | 23.4 | model | stretch, met |
+| sweep_failures | sweep, sweep_failures, -600 to +600 ps in 10 ps steps | 0 max | 0 | 0 | 0 | model | met (project row) |
+| model_late_300 | sweep, late_300_locked | 1 | | 1 | | model | met (project row) |
+| model_early_300 | sweep, early_300_locked | 1 | | 1 | | model | met (project row) |
+| logic_bench | logic, failures, 8 cases | 0 max | 0 | | | RTL and model | met |
+| logic_reset | logic, unknown_outputs | 0 max | 0 | | | RTL and mapped netlist | met |
+| flow_setup | flow, setup_slack_ns | 0 ns min | 0.197 | | | routed logic, slow and fast Liberty with 5% derate | met |
+| flow_hold | flow, hold_slack_ns | 0 ns min | 0.167 | | | routed logic, slow and fast Liberty with 5% derate | met |
+| flow_violations | flow, route_violations | 0 max | 0 | | | routed logic | met |
 
-The planted faults are caught. The fine line's bit 3 and bit 4 code lines
-crossed, in both its schematic and its drawing, fail fine_monotonic at every
-corner (signoff/deskew.toml). One varactor unit of the drawn fine line wired
-to the neighbouring bit's line fails LVS (signoff/fine_line.toml).
+The four planted faults are caught (signoff's faults group). The fine line's
+bit 3 and bit 4 code lines crossed, in both its schematic and its drawing,
+fail fine_monotonic at every corner. The coarse DAC's bit 3 and bit 4
+steering switches crossed leave the model's tables about 220 ps of earlier
+range at ss_cold, so the 300 ps late tile ends with the range flag
+(model_late_300). The fine counter's up and down enables swapped fail the
+logic bench. These three are in signoff/deskew.toml. One varactor unit of the
+drawn fine line wired to the neighbouring bit's line fails LVS
+(signoff/fine_line.toml).
 
 Other figures of the same run: the uncalibrated skew of the planted tile is
 78.0 ps at tt, 140.3 ps at ss_cold and 60.3 ps at ff_hot (calibrate,
@@ -76,14 +91,23 @@ the largest coarse step is 33.8, 34.7 and 33.6 ps (range), the fine range is
 118.3, 125.4 and 105.2 ps (fine), and the detector resolves in 1.11, 2.66 and
 0.86 ns at its smallest tested time difference (bpd, resolve_ps). The early
 tile at ff_hot starts 32.6 ps early and locks at coarse 18, fine 11 with a
-residual of 1.8 ps. The 100-sample run of the two paths (`make
-paths_mismatch`) and the runs at crossed corners are in doc/design.md and
-doc/corners.md.
+residual of 1.8 ps. The model and the transistors each lock by their own
+search at the same codes (12, 22 at tt, 10, 19 at ss_cold and 13, 21 at
+ff_hot), and the transistors' locked CLK_IN to CLK_FB delay is 3995.7, 4748.9
+and 3613.7 ps (model bench). On the model the locked skew moves by -9.2 and
++16.7 ps at 0 and 85 C at tt, -1.8 and +38.8 ps at ss_cold and -23.4 and
+-0.2 ps at ff_hot. The tables give a planted skew from -498 to +401 ps at tt,
+-501 to +406 ps at ss_cold and -494 to +385 ps at ff_hot on the nominal net
+(sweep bench). The 100-sample run of the two paths (`make paths_mismatch`),
+the reset after lock on transistors (`make reset_after_lock`) and the runs at
+crossed corners are in doc/design.md and doc/corners.md.
 
-The whole of `.ci/run` took 1138 s of wall time on 8 cores, while up to three
-other single-thread runs shared the machine. The longest bench is the
-calibrate run at tt, 317 s on one thread from its run folder's file times.
-These times vary with the machine's load from run to run; the figures do not.
+The whole of `.ci/run` took 3000 s of wall time on 8 cores, against the
+30 minutes that CI aims at (an open item in signoff/pending). The longest
+bench is the model bench at tt, 1050 s of wall time and about 30 CPU minutes
+in its eight ngspice runs, five of them side by side, from its run folders'
+file times. The calibrate run alone took 431 s at tt. These times vary with
+the machine's load from run to run; the figures do not.
 
 ## Getting started
 

@@ -108,7 +108,7 @@ VDD, which makes the tile late. Every corner is run with the 100 mV drop
 ## Electrical characteristics
 
 The figures below come from the last CI run (`signoff run` on a clean clone
-of commit ae0d744), as listed in the Results section of the project's
+of commit 0321c9a), as listed in the Results section of the project's
 overview ("Veelock deskew channel"). The typical column is the tt corner
 (1.8 V, 27 C). Min and max are taken over the corners tt, ss_cold (ss,
 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). In every bench the detector and the fine line are the extracted
@@ -156,6 +156,25 @@ The channel was verified with the tile net at 200 ohm nominal and 0.5 pF
 (calibrate_early, ff_hot only, VDD_DRV at VDD), 1.0 pF (range, fine, paths,
 every corner) and 1.5 pF (calibrate, every corner, VDD_DRV and VDD_FB 100 mV
 low). Other loads have not been simulated.
+
+## Controller
+
+deskew_ctrl goes through the stock OpenROAD flow for sky130_fd_sc_hd with
+flow/run.tcl, timed at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V,
+100 C) Liberty corners with a 5% derate. CLK_CTRL has a 20 ns period. LATE
+and EARLY arrive up to 12 ns after its rising edge, and the codes and BPD_EN
+must settle within 2 ns of it, because the DAC line needs the rest of the
+half cycle before the next compared edge.
+
+| Parameter | Figure | Run |
+|---|---|---|
+| Worst setup slack, routed | 0.197 ns | flow bench |
+| Worst hold slack, routed | 0.167 ns | flow bench |
+| Routing violations | 0 | flow bench |
+| Unknown outputs after reset, RTL and mapped netlist | 0 | logic bench |
+
+The setup slack is taken on the codes' 2 ns output budget at the slow corner,
+so the codes and BPD_EN should be wired short to the macro.
 
 ## Curves
 
@@ -258,5 +277,11 @@ not modelled.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View | Run |
 |---|---|---|---|---|---|---|---|
-| Locked CLK_IN to CLK_FB delay, model less transistors | planted tile, each side by its own search | @MODEL_MIN@ | @MODEL_TYP@ | @MODEL_MAX@ | ps | model against extracted core | model, delay_error_ps |
-| Skew drift after lock, 0 to 85 C | codes held at lock | @DRIFT_MIN@ | @DRIFT_TYP@ | @DRIFT_MAX@ | ps | model | model, drift_ps |
+| Locked CLK_IN to CLK_FB delay, model less transistors | planted tile, each side by its own search | 1.40 | 1.40 | 2.75 | ps | model against extracted core | model, delay_error_ps |
+| Skew drift after lock, 0 to 85 C | codes held at lock | 16.7 | 16.7 | 38.8 | ps | model | model, drift_ps |
+
+The model and the transistors lock at the same codes at all three corners.
+The drift is the larger move of the held skew at 0 or 85 C from its value at
+the corner's own temperature, and it is largest at ss_cold (+38.8 ps at
+85 C), 1.2 ps inside the 40 ps that the specification hopes for. A chip that
+warms by tens of degrees after lock should calibrate again.
