@@ -271,3 +271,11 @@ Cause: OpenSTA takes an output delay off a set_max_delay that ends at that
 port, so the 10 ns bound from RST_N to BPD_EN failed by 8.66 ns. Fix: a
 separate RST_N to BPD_EN bound, raised by BPD_EN's output delay, leaves the
 port the same 10 ns.
+
+## CI over its time aim
+Cause: the model bench runs its own transistor calibration, its table runs
+and two drift runs at every corner (about 30 CPU minutes each), and the sweep
+bench makes the tables again for its sweep (about 12 each), because benches
+share no results. `.ci/run` took 3000 s on 8 cores against the 30 minutes
+that CI aims at.
+Fix: not made. The item is in the pending list with the figure.
