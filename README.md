@@ -28,7 +28,7 @@ corners.
 ## Results
 
 The table is taken from one run of `.ci/run` on a clean clone of commit
-0321c9a (`signoff run` on signoff/bpd.toml, signoff/deskew.toml and
+acab2f6 (`signoff run` on signoff/bpd.toml, signoff/deskew.toml and
 signoff/fine_line.toml). In the channel's benches bpd and fine_line are the
 extracted netlists of their drawn layouts, and every other block is its
 schematic with estimated wire loads. That is the view named "extracted core"
@@ -102,12 +102,13 @@ and 3613.7 ps (model bench). On the model the locked skew moves by -9.2 and
 the reset after lock on transistors (`make reset_after_lock`) and the runs at
 crossed corners are in doc/design.md and doc/corners.md.
 
-The whole of `.ci/run` took 3000 s of wall time on 8 cores, against the
+The whole of `.ci/run` took 2872 s of wall time on 8 cores, against the
 30 minutes that CI aims at (an open item in signoff/pending). The longest
-bench is the model bench at tt, 1050 s of wall time and about 30 CPU minutes
-in its eight ngspice runs, five of them side by side, from its run folders'
-file times. The calibrate run alone took 431 s at tt. These times vary with
-the machine's load from run to run; the figures do not.
+bench is the model bench at ss_cold, 987 s of wall time and 31 CPU minutes in
+its eight ngspice runs, five of them side by side, from its run folders' file
+times. The calibrate run alone took 320 s at tt. These times vary with the
+machine's load from run to run; the figures do not, and an earlier run of
+commit 0321c9a gave the same figures in 3000 s.
 
 ## Getting started
 

@@ -276,6 +276,6 @@ port the same 10 ns.
 Cause: the model bench runs its own transistor calibration, its table runs
 and two drift runs at every corner (about 30 CPU minutes each), and the sweep
 bench makes the tables again for its sweep (about 12 each), because benches
-share no results. `.ci/run` took 3000 s on 8 cores against the 30 minutes
+share no results. `.ci/run` took 2872 s on 8 cores against the 30 minutes
 that CI aims at.
 Fix: not made. The item is in the pending list with the figure.
