@@ -279,3 +279,17 @@ bench makes the tables again for its sweep (about 12 each), because benches
 share no results. `.ci/run` took 2872 s on 8 cores against the 30 minutes
 that CI aims at.
 Fix: not made. The item is in the pending list with the figure.
+
+## Model bench lost the channel of its calibrate deck
+Cause: the calibrate deck was split so that the reset-after-lock deck shares
+its channel (benches/channel.spice), and the model bench, which rebuilt the
+deck on its own header by dropping every include line, dropped the channel
+with them. Fix: the model bench reads the bench's own included files in, and
+drops only the includes of the cells, the tile net and the kit.
+
+## Mismatch histogram read only the row's bounds
+Cause: for a row judged on a statistic, signoff's spec/values.csv holds the
+two bounds of the three-sigma band, not the samples, so `make plots` stopped
+at the path mismatch histogram. Fix: the generator reads path_skew_ps from
+each sample's run log and fails on a sample that is missing, printed twice
+or garbled.
