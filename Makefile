@@ -12,16 +12,22 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 PYTHON_EXE ?= python3
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all cosim synth layout layout_png model sweep typical_tables logic calibrate calibrate_early calibrate_mismatch \
+.PHONY: pdk all cosim synth layout layout_png model sweep typical_tables logic calibrate calibrate_early calibrate_mismatch \
 	paths_mismatch range fine bpd paths codes flow test signoff clean \
 	plots plot_coarse plot_fine plot_calibration plot_mismatch plot_tools
 
 all: cosim synth layout
 
+# The kit's models, generators and cells all come from PDK_ROOT
+pdk:
+	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || { \
+		echo "PDK_ROOT must name the folder that holds sky130A (it is '$(PDK_ROOT)')" >&2; exit 1; }
+
 # Verilated controller for d_cosim
 cosim: $(COSIM)
 
 $(COSIM): $(RTL)
+	@echo "cosim: Verilating the controller for d_cosim, under a minute"
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 \
 		|| { tail -40 vlnggen.log; exit 1; }
@@ -33,7 +39,7 @@ $(COSIM): $(RTL)
 # kept out because abc would use them as plain gates
 synth: build/synth/deskew_ctrl.v
 
-build/synth/deskew_ctrl.v: $(SYNTH_RTL)
+build/synth/deskew_ctrl.v: $(SYNTH_RTL) | pdk
 	mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_liberty -lib $(LIBERTY); \
 		read_slang $(SYNTH_RTL); synth -top deskew_ctrl; \
@@ -47,7 +53,7 @@ build/synth/deskew_ctrl.v: $(SYNTH_RTL)
 layout: $(LAYOUTS)
 
 # Magic exits 0 after a Tcl error and keeps an old GDS, so the old one goes first
-build/layout/%.gds: layout/%.tcl spice/%.spice
+build/layout/%.gds: layout/%.tcl spice/%.spice | pdk
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null \
@@ -59,6 +65,11 @@ layout_png: $(LAYOUTS)
 	for gds in $(LAYOUTS); do \
 		$(PYTHON_EXE) layout/render_png.py $$gds doc/layout_$$(basename $$gds .gds).png || exit 1; done
 
+BENCH_ABOUT_range := tile path stepped through every code, about 5 CPU minutes
+BENCH_ABOUT_fine := fine line alone through every code, about 2 CPU minutes
+BENCH_ABOUT_bpd := detector bisection with the real edges, about 2 CPU minutes
+BENCH_ABOUT_paths := tile path against the replica at mid-code, under a CPU minute
+
 # One bench at one corner, nominal sample only, while designing
 calibrate calibrate_early: $(COSIM) $(LAYOUTS)
 	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, about 5 CPU minutes"
@@ -66,12 +77,19 @@ calibrate calibrate_early: $(COSIM) $(LAYOUTS)
 
 # Reset after lock at one corner. benches/long.toml holds this bench, so CI
 # does not run it
-.PHONY: reset_after_lock
+.PHONY: reset_after_lock hold
 reset_after_lock: $(COSIM) $(LAYOUTS)
 	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, 7 to 10 CPU minutes"
 	$(SIGNOFF) sim benches/long.toml $@ --corner $(CORNER) --samples 0
 
+# Skew after lock under a 50 mV tile supply droop and a 10 % IBIAS step,
+# also kept out of CI by benches/long.toml
+hold: $(COSIM) $(LAYOUTS)
+	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, about 10 CPU minutes"
+	$(SIGNOFF) sim benches/long.toml $@ --corner $(CORNER) --samples 0
+
 range fine bpd paths: $(LAYOUTS)
+	@echo "$@: $(BENCH_ABOUT_$@) at $(CORNER), nominal sample"
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # Model tables from block runs, the model's lock against the transistors'

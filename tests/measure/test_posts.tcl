@@ -10,7 +10,7 @@ proc posts_tests::run {script folder} {
 }
 
 proc posts_tests::test_missing_folder_fails {} {
-    foreach script {calibrate_post.tcl range_post.tcl fine_post.tcl reset_after_lock_post.tcl} {
+    foreach script {calibrate_post.tcl range_post.tcl fine_post.tcl reset_after_lock_post.tcl hold_post.tcl} {
         if {![run $script /nonexistent/run]} {
             error "$script passed on a missing run folder"
         }
@@ -20,7 +20,7 @@ proc posts_tests::test_missing_folder_fails {} {
 proc posts_tests::test_garbled_folder_fails {} {
     variable root
     set folder [file join $root tests cases garbled_run]
-    foreach script {calibrate_post.tcl range_post.tcl fine_post.tcl reset_after_lock_post.tcl} {
+    foreach script {calibrate_post.tcl range_post.tcl fine_post.tcl reset_after_lock_post.tcl hold_post.tcl} {
         if {![run $script $folder]} {
             error "$script passed on a garbled run folder"
         }
