@@ -110,6 +110,39 @@ times. The calibrate run alone took 320 s at tt. These times vary with the
 machine's load from run to run; the figures do not, and an earlier run of
 commit 0321c9a gave the same figures in 3000 s.
 
+## Integrating the channel
+
+The channel is two parts: the analog macro `deskew` (spice/deskew.spice) and
+its controller `deskew_ctrl` (rtl/deskew_ctrl.sv), which goes through the chip's
+digital flow on sky130_fd_sc_hd. The datasheet (doc/datasheet.md) has the pin
+tables, the operating conditions and every measured figure. The chip must
+provide the following.
+
+| Item | What the chip provides |
+|---|---|
+| VDD | core supply of the lines, bias, replica path and detector, 1.62 to 1.98 V |
+| VDD_DRV | tile clock driver supply, from VDD down to 100 mV below it |
+| VDD_FB | the tile's own supply at the far end of the tile net, because the detector judges CLK_FB at VDD_FB/2 |
+| IBIAS | 2 uA sourced into the pin. Its absolute value is calibrated out, but after lock the skew follows it (the datasheet's sensitivity table gives how much, and so how steady IBIAS must be) |
+| CLK_IN | the 50 MHz reference, 50 % duty |
+| Tile net | from CLK_TILE to the tile's sinks, with its far end wired back to CLK_FB |
+| Controller | CLK from CLK_CTRL, LATE and EARLY from the macro, codes and BPD_EN back to it |
+
+Hold RST_N low while the supplies and IBIAS come up, and release it once they
+have settled (the benches release it 155 ns after a 100 ns ramp). During reset
+the detector is enabled, CLK_CTRL runs and the codes load 16 at the first
+CLK_CTRL rising edge. After release the search takes at most 38 reference
+cycles. It ends with LOCKED high and CLK_CTRL stopped, or with RANGE_FLAG or
+WATCHDOG_FLAG high when the tile's skew is out of range. A new calibration
+starts with another reset, which can come at any time (the reset_after_lock
+bench holds RST_N low for two reference cycles).
+
+The controller samples LATE and EARLY at the rising edge of CLK_CTRL, which
+is the inverted reference, and changes the codes right after it, while the
+delay lines carry only a falling edge. The codes and BPD_EN must therefore
+settle at the macro within 2 ns of that edge (flow/constraint.sdc), so the
+controller is placed next to the macro and its outputs are wired short.
+
 ## Getting started
 
 Two commands set everything up on a fresh machine and run the work:
@@ -124,8 +157,9 @@ transistors', `make sweep` runs the planted-skew sweep on the model, `make
 logic` runs the controller's bench around the model and the reset test, and
 `make flow` runs the controller through the OpenROAD flow. The mismatch runs
 are `make calibrate_mismatch` (eight samples) and `make paths_mismatch` (100
-samples of the two paths at mid-code), and `make reset_after_lock` runs a
-reset after lock on transistors (outside CI). `make layout` draws the two
+samples of the two paths at mid-code). `make reset_after_lock` runs a reset
+after lock on transistors and `make hold` the skew after lock under a tile
+supply droop and an IBIAS step, both outside CI. `make layout` draws the two
 blocks into build/layout, and `make layout_png` renders their pictures in
 doc/. `make plots` draws the datasheet's curves in doc/ from runs of its own
 in build/plots (about an hour on two cores, most of it the 100 samples of
