@@ -65,7 +65,8 @@ layout_png: $(LAYOUTS)
 	for gds in $(LAYOUTS); do \
 		$(PYTHON_EXE) layout/render_png.py $$gds doc/layout_$$(basename $$gds .gds).png || exit 1; done
 
-BENCH_ABOUT_range := tile path stepped through every code, about 5 CPU minutes
+BENCH_CPU_range := 5
+BENCH_ABOUT_range := tile path stepped through every code, about $(BENCH_CPU_range) CPU minutes
 BENCH_ABOUT_fine := fine line alone through every code, about 2 CPU minutes
 BENCH_ABOUT_bpd := detector bisection with the real edges, about 2 CPU minutes
 BENCH_ABOUT_paths := tile path against the replica at mid-code, under a CPU minute
@@ -77,7 +78,7 @@ calibrate calibrate_early: $(COSIM) $(LAYOUTS)
 
 # Reset after lock at one corner. benches/long.toml holds this bench, so CI
 # does not run it
-.PHONY: reset_after_lock hold
+.PHONY: reset_after_lock hold carry_mismatch
 reset_after_lock: $(COSIM) $(LAYOUTS)
 	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, 7 to 10 CPU minutes"
 	$(SIGNOFF) sim benches/long.toml $@ --corner $(CORNER) --samples 0
@@ -111,6 +112,12 @@ typical_tables: $(LAYOUTS)
 # Controller around the model, and the reset test on the RTL and the mapped netlist
 logic: synth
 	tclsh benches/logic.tcl
+
+# Range bench over eight mismatch samples at ff_hot, for the coarse DAC's
+# 15 to 16 carry; the row is in benches/long.toml, outside CI
+carry_mismatch: $(LAYOUTS)
+	@echo "$@: range bench at ff_hot, nominal and eight mismatch samples, about $(BENCH_CPU_range) CPU minutes each"
+	$(SIGNOFF) sim benches/long.toml range --corner ff_hot --samples 8
 
 # Tile path against replica path at mid-code over 100 fixed-seed samples
 paths_mismatch: $(LAYOUTS)
