@@ -293,3 +293,12 @@ two bounds of the three-sigma band, not the samples, so `make plots` stopped
 at the path mismatch histogram. Fix: the generator reads path_skew_ps from
 each sample's run log and fails on a sample that is missing, printed twice
 or garbled.
+
+## Hold bench counted nine cycles after the bias step
+Cause: the post script took the REF edges from the bias step to half a period
+before the run's end, and the deck stopped exactly ten periods after the
+step. Where REF falls late in the cycle (tt) the window held nine edges, so
+the first run at tt ended in an error and gave no figure.
+Fix: the window after the step is ten periods long, counted from the step,
+and the deck runs on for another 15 ns so that the last edge's CLK_FB is in
+the data. A run that stops inside the window now fails with its own message.
