@@ -111,6 +111,7 @@ typical_tables: $(LAYOUTS)
 
 # Controller around the model, and the reset test on the RTL and the mapped netlist
 logic: synth
+	@echo "logic: controller bench around the model and the reset test, in Icarus, about a CPU minute"
 	tclsh benches/logic.tcl
 
 # Range bench over eight mismatch samples at ff_hot, for the coarse DAC's
@@ -135,9 +136,11 @@ codes:
 # Stock OpenROAD flow of the controller on sky130hd, about 3 minutes on two
 # threads; work area in build/flow
 flow:
+	@echo "flow: the controller through the OpenROAD flow, about 3 minutes on two threads"
 	tclsh flow/run.tcl
 
 test:
+	@echo "test: measurement code and controller sequences, about a CPU minute"
 	tclsh tests/run_tests.tcl
 
 # Datasheet curves in doc/, from their own runs in build/plots. Each plot_*
