@@ -30,6 +30,7 @@ let locked = v(locked) * v(vdd)
 let idd = -(i(vdd) + i(vfb) + i(vbias)) * 1e6
 wrdata waves.txt clk_in ref fb rst_n locked idd
 let last = length(time) - 1
+let end_time = time[last]
 let half = v(vdd)[last] / 2
 let final_vdd = v(vdd)[last]
 let final_vdd_drv = v(vdd_drv)[last]
@@ -38,7 +39,8 @@ let final_range = v(range_flag)[last] * v(vdd)[last]
 let final_watchdog = v(watchdog_flag)[last] * v(vdd)[last]
 let final_coarse = 16*(v(c4)[last] gt half) + 8*(v(c3)[last] gt half) + 4*(v(c2)[last] gt half) + 2*(v(c1)[last] gt half) + (v(c0)[last] gt half)
 let final_fine = 16*(v(f4)[last] gt half) + 8*(v(f3)[last] gt half) + 4*(v(f2)[last] gt half) + 2*(v(f1)[last] gt half) + (v(f0)[last] gt half)
-echo "final vdd $&final_vdd" > final.txt
+echo "final end_time $&end_time" > final.txt
+echo "final vdd $&final_vdd" >> final.txt
 echo "final vdd_drv $&final_vdd_drv" >> final.txt
 echo "final bpd_en $&final_bpd_en" >> final.txt
 echo "final range_flag $&final_range" >> final.txt

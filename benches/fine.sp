@@ -45,7 +45,9 @@ let clk_in = v(fine_in)
 let fine_out = v(fine_out)
 wrdata waves.txt clk_in fine_out
 let last = length(time) - 1
+let end_time = time[last]
 let vdd_final = v(vdd)[last]
-echo "final vdd $&vdd_final" > final.txt
+echo "final end_time $&end_time" > final.txt
+echo "final vdd $&vdd_final" >> final.txt
 .endc
 .end

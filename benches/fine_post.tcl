@@ -6,8 +6,7 @@ source [file join [file dirname [info script]] lib paths.tcl]
 set folder [waves::run_folder fine_post $argv]
 
 if {[catch {
-    set table [waves::read [file join $folder waves.txt]]
-    set finals [waves::read_final [file join $folder final.txt]]
+    lassign [waves::read_run $folder] table finals
     set half [expr {[waves::final_value $finals vdd] / 2.0}]
     set times [waves::column $table time]
     set input_edges [waves::crossings $times [waves::column $table clk_in] $half rise]

@@ -55,7 +55,9 @@ let fb = v(clk_fb)
 let ref = v(xdut.ref)
 wrdata waves.txt clk_in fb ref
 let last = length(time) - 1
+let end_time = time[last]
 let vdd_final = v(vdd)[last]
-echo "final vdd $&vdd_final" > final.txt
+echo "final end_time $&end_time" > final.txt
+echo "final vdd $&vdd_final" >> final.txt
 .endc
 .end

@@ -6,8 +6,7 @@ source [file join [file dirname [info script]] lib relock.tcl]
 set folder [waves::run_folder reset_after_lock_post $argv]
 
 if {[catch {
-    set table [waves::read [file join $folder waves.txt]]
-    set finals [waves::read_final [file join $folder final.txt]]
+    lassign [waves::read_run $folder] table finals
     set figures [relock::figures $table $finals]
 } message]} {
     puts stderr "reset_after_lock_post: $message"

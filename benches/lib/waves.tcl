@@ -1,6 +1,8 @@
 # Waveform tables written by ngspice wrdata, and the edge arithmetic on them
 
-namespace eval waves {}
+namespace eval waves {
+    variable end_tolerance 1e-5
+}
 
 # Read a table written with wr_singlescale and wr_vecnames. Returns a dict of
 # column name to list of values, the first column under "time".
@@ -198,4 +200,27 @@ proc waves::final_value {finals name} {
         error "waves: no final value $name"
     }
     return [dict get $finals $name]
+}
+
+# Waveform table and final values of one run folder
+# The deck writes the time of its last point as "final end_time", and a
+# waveform that stops short of it is refused. ngspice's echo keeps six
+# digits, hence the relative tolerance.
+proc waves::read_run {folder} {
+    set table [waves::read [file join $folder waves.txt]]
+    set finals [waves::read_final [file join $folder final.txt]]
+    waves::check_end $table $finals [file join $folder waves.txt]
+    return [list $table $finals]
+}
+
+proc waves::check_end {table finals path} {
+    variable end_tolerance
+    set end [waves::final_value $finals end_time]
+    set last [lindex [waves::column $table time] end]
+    if {$end <= 0} {
+        error "waves: run end $end is not a positive time"
+    }
+    if {abs($last - $end) > $end_tolerance * $end} {
+        error "waves: $path ends at $last s, the run at $end s"
+    }
 }

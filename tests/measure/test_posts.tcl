@@ -27,4 +27,18 @@ proc posts_tests::test_garbled_folder_fails {} {
     }
 }
 
+proc posts_tests::test_short_waveform_fails {} {
+    variable root
+    set folder [file join $root tests cases short_run]
+    foreach script {calibrate_post.tcl range_post.tcl fine_post.tcl reset_after_lock_post.tcl} {
+        set status [catch {exec tclsh [file join $root benches $script] $folder 2>@1} output]
+        if {!$status} {
+            error "$script passed on a waveform cut short"
+        }
+        if {![string match "*ends at 2.00000000e-09 s, the run at*" $output]} {
+            error "$script failed on a waveform cut short without saying so: $output"
+        }
+    }
+}
+
 testing::run_namespace posts_tests

@@ -52,4 +52,32 @@ proc waves_tests::test_final_values {} {
     testing::expect_error {waves::read_final [file join $waves_tests::cases final_garbled.txt]} "*final NAME NUMBER*" garbled
 }
 
+proc waves_tests::test_run_reaching_its_end {} {
+    variable cases
+    lassign [waves::read_run [file join $cases whole_run]] table finals
+    testing::expect_equal [llength [dict get $table time]] 4 rows
+    testing::expect_equal [waves::final_value $finals vdd_drv] 1.7 vdd_drv
+}
+
+proc waves_tests::test_short_waveform_fails {} {
+    variable cases
+    testing::expect_error {waves::read_run [file join $waves_tests::cases short_run]} "*ends at 2.00000000e-09 s, the run at 2.34912E-06 s" short
+}
+
+proc waves_tests::test_end_in_both_orders {} {
+    set table [dict create time {0 1e-9 2e-9}]
+    testing::expect_error {waves::check_end $table {end_time 3e-9} run} "*ends at*" "waveform short of the end"
+    testing::expect_error {waves::check_end $table {end_time 1e-9} run} "*ends at*" "waveform past the end"
+    waves::check_end $table {end_time 2.00001e-9} run
+    waves::check_end $table {end_time 1.99999e-9} run
+}
+
+proc waves_tests::test_missing_end_fails {} {
+    variable cases
+    set table [dict create time {0 1e-9 2e-9}]
+    set finals [waves::read_final [file join $cases final_small.txt]]
+    testing::expect_error {waves::check_end $table $finals run} "*no final value end_time*" "no end time"
+    testing::expect_error {waves::check_end $table {end_time 0} run} "*not a positive time*" "zero end time"
+}
+
 testing::run_namespace waves_tests
