@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# Model bench and sweep bench of the deskew channel, run by signoff once a corner
-#   tclsh model/bench.tcl model    tables, model lock against the transistors' lock, drift
-#   tclsh model/bench.tcl sweep    tables, planted skew swept on the model
+# Model bench of the deskew channel, run by signoff once a corner: tables from
+# block runs, the planted-skew sweep on the model, the model's lock against
+# the transistors' lock, and the drift from 0 to 85 C
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib tables.tcl]
@@ -11,6 +11,7 @@ source [file join $here .. benches lib calibrate.tcl]
 namespace eval bench {
     variable root [file dirname $::here]
     variable held_cycles 4
+    variable parallel_runs 2
 }
 
 proc bench::environment {name} {
@@ -33,34 +34,58 @@ proc bench::read_text {path} {
     return $text
 }
 
-# ngspice runs, side by side, one thread each
+# ngspice runs, one thread each, at most parallel_runs at a time
 # Each run gets its own folder. A run fails on a non-zero exit, an error
 # line in its log or a missing final.txt where the deck writes one.
 proc bench::simulate {runs} {
-    set pipes {}
-    foreach {folder deck} $runs {
-        file mkdir $folder
-        bench::write [file join $folder run.sp] $deck
-        lappend pipes $folder [open "|sh -c {cd $folder && exec ngspice -b run.sp > run.log 2>&1}" r]
-    }
-    set failures {}
-    foreach {folder pipe} $pipes {
-        if {[catch {close $pipe} message]} {
-            lappend failures "[file tail $folder]: ngspice failed ($message)"
-            continue
+    variable parallel_runs
+    variable running 0
+    variable failures {}
+    set waiting $runs
+    while {[llength $waiting] > 0 || $running > 0} {
+        while {[llength $waiting] > 0 && $running < $parallel_runs} {
+            set waiting [lassign $waiting folder deck]
+            file mkdir $folder
+            bench::write [file join $folder run.sp] $deck
+            set pipe [open "|sh -c {cd $folder && exec ngspice -b run.sp > run.log 2>&1}" r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list bench::finished $folder $pipe]
+            incr running
         }
-        set log [bench::read_text [file join $folder run.log]]
-        if {[regexp -line {^\s*(Error|ERROR)\y.*$} $log line]} {
-            lappend failures "[file tail $folder]: $line"
-        }
-        if {[regexp {wrdata waves.txt} [bench::read_text [file join $folder run.sp]]]
-            && ![file exists [file join $folder final.txt]]} {
-            lappend failures "[file tail $folder]: no final.txt"
-        }
+        vwait bench::running
     }
     if {[llength $failures] > 0} {
         error "bench: [join $failures {; }]"
     }
+}
+
+proc bench::finished {folder pipe} {
+    variable running
+    variable failures
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        lappend failures "[file tail $folder]: ngspice failed ($message)"
+    } else {
+        lappend failures {*}[bench::run_failures $folder]
+    }
+    incr running -1
+}
+
+proc bench::run_failures {folder} {
+    set failures {}
+    set log [bench::read_text [file join $folder run.log]]
+    if {[regexp -line {^\s*(Error|ERROR)\y.*$} $log line]} {
+        lappend failures "[file tail $folder]: $line"
+    }
+    if {[regexp {wrdata waves.txt} [bench::read_text [file join $folder run.sp]]]
+        && ![file exists [file join $folder final.txt]]} {
+        lappend failures "[file tail $folder]: no final.txt"
+    }
+    return $failures
 }
 
 proc bench::codes_deck {folder cycles builder header netlist} {
@@ -70,14 +95,10 @@ proc bench::codes_deck {folder cycles builder header netlist} {
     return [$builder $header $netlist $codes [codes::stop_time $cycles]]
 }
 
-proc bench::cycles_of {folder cycles} {
-    set table [waves::read [file join $folder waves.txt]]
-    set finals [waves::read_final [file join $folder final.txt]]
-    return [tables::cycle_delays $table $finals $cycles]
-}
 
-# Tables at the corner, from four runs side by side
-proc bench::corner_tables {dir header netlist} {
+# Tables at the corner from five block runs, and any other runs that need no
+# table, in the same batch
+proc bench::corner_tables {dir header netlist {others {}}} {
     set sweeps [dict create coarse [tables::coarse_cycles] fine [tables::fine_cycles] \
         anchor [tables::held_cycles 16 16 $bench::held_cycles]]
     set runs {}
@@ -87,13 +108,12 @@ proc bench::corner_tables {dir header netlist} {
     }
     lappend runs [file join $dir driver] [tables::driver_deck $header $netlist]
     lappend runs [file join $dir detector] [tables::bpd_deck $header $netlist]
-    bench::simulate $runs
+    bench::simulate [concat $others $runs]
 
     dict for {name cycles} $sweeps {
-        set delays($name) [bench::cycles_of [file join $dir $name] $cycles]
+        set delays($name) [tables::run_delays [file join $dir $name] $cycles]
     }
-    set driver_table [waves::read [file join $dir driver waves.txt]]
-    set driver_finals [waves::read_final [file join $dir driver final.txt]]
+    lassign [waves::read_run [file join $dir driver]] driver_table driver_finals
     set rows [tables::driver_rows $driver_table $driver_finals]
     set detector [tables::echoed [file join $dir detector run.log] {bracket_ok offset_ps resolve_ps}]
     if {[dict get $detector bracket_ok] != 1} {
@@ -127,47 +147,42 @@ proc bench::icarus {dir arguments} {
     return $output
 }
 
-proc bench::printed {output name} {
-    set values [regexp -all -inline -line "^$name = (\\S+)\$" $output]
-    if {[llength $values] != 2 || ![waves::is_number [lindex $values 1]]} {
-        error "bench: the model run does not give $name once as a number"
-    }
-    return [lindex $values 1]
-}
-
 proc bench::say {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# model: both sides lock by their own search at the planted tile
+# Tables, sweep, lock and drift
+# The transistor calibration needs no table, so it runs beside the table
+# runs. The drift runs hold the codes that the model locks at.
 proc bench::model {dir header netlist} {
     variable held_cycles
     set corner_temperature [bench::environment SIGNOFF_TEMP]
-    set tables [bench::corner_tables $dir $header $netlist]
+    set calibrate_dir [file join $dir calibrate]
+    set tables [bench::corner_tables $dir $header $netlist \
+        [list $calibrate_dir [tables::calibrate_deck $header $netlist]]]
     set corner_file [file join $dir tables.txt]
     bench::write_tables $corner_file $tables $corner_temperature \
         "corner [bench::environment SIGNOFF_CORNER], from block runs of the model bench, extracted fine_line and bpd"
 
-    # model lock, transistor lock
+    # sweep on the nominal net
+    set output [bench::icarus $dir [list +tables=$corner_file +mode=sweep +cnet=1.0 +drop=0 \
+        +from=$sweep::from_ps +to=$sweep::to_ps +step=$sweep::step_ps]]
+    bench::write [file join $dir sweep.log] $output
+    set points [sweep::points $output]
+    set range [sweep::table_range $tables 1.0 0.0]
+    set judged [sweep::judge $points $range [dict get $tables offset_ps]]
+
+    # model lock
     set drop [expr {[bench::environment SIGNOFF_VDD] - [bench::environment SIGNOFF_VDD_DRV]}]
     set output [bench::icarus $dir [list +tables=$corner_file +mode=lock +cnet=$tables::planted_cnet_pf +drop=$drop]]
     bench::write [file join $dir model_lock.log] $output
-    set coarse [bench::printed $output model_coarse]
-    set fine [bench::printed $output model_fine]
-    set model_locked [bench::printed $output model_locked]
-    set model_delay [bench::printed $output model_delay_ps]
+    set coarse [tables::printed $output model_coarse]
+    set fine [tables::printed $output model_fine]
+    set model_locked [tables::printed $output model_locked]
+    set model_delay [tables::printed $output model_delay_ps]
 
-    set calibrate_dir [file join $dir calibrate]
-    set runs [list $calibrate_dir [tables::calibrate_deck $header $netlist]]
-    foreach {name temperature} {cold 0 hot 85} {
-        set folder [file join $dir $name]
-        lappend runs $folder [bench::codes_deck $folder [tables::held_cycles $coarse $fine $held_cycles] \
-            tables::channel_deck [tables::header_with_temperature $header $folder $temperature] $netlist]
-    }
-    bench::simulate $runs
-
-    set table [waves::read [file join $calibrate_dir waves.txt]]
-    set finals [waves::read_final [file join $calibrate_dir final.txt]]
+    # transistor lock
+    lassign [waves::read_run $calibrate_dir] table finals
     set figures [calibrate::figures $table $finals]
     if {![dict get $figures locked]} {
         error "bench: the transistor channel did not lock (codes [dict get $figures codes])"
@@ -175,8 +190,15 @@ proc bench::model {dir header netlist} {
     set transistor_delay [tables::held_delay $table $finals $held_cycles]
 
     # drift: the model's codes held, its tables moved to 0 and 85 C
+    set runs {}
     foreach {name temperature} {cold 0 hot 85} {
-        set held [bench::cycles_of [file join $dir $name] [tables::held_cycles $coarse $fine $held_cycles]]
+        set folder [file join $dir $name]
+        lappend runs $folder [bench::codes_deck $folder [tables::held_cycles $coarse $fine $held_cycles] \
+            tables::channel_deck [tables::header_with_temperature $header $folder $temperature] $netlist]
+    }
+    bench::simulate $runs
+    foreach {name temperature} {cold 0 hot 85} {
+        set held [tables::run_delays [file join $dir $name] [tables::held_cycles $coarse $fine $held_cycles]]
         set moved [tables::moved $tables $held $coarse $fine]
         dict set moved offset_ps [dict get $tables offset_ps]
         dict set moved resolve_ps [dict get $tables resolve_ps]
@@ -187,39 +209,8 @@ proc bench::model {dir header netlist} {
     set output [bench::icarus $dir [list +tables=$corner_file +mode=lock +cnet=$tables::planted_cnet_pf +drop=$drop \
         +cold=$path(cold) +hot=$path(hot)]]
     bench::write [file join $dir model_drift.log] $output
-    set locked_skew [bench::printed $output model_skew_ps]
-    set cold_skew [bench::printed $output model_cold_skew_ps]
-    set hot_skew [bench::printed $output model_hot_skew_ps]
-
-    bench::say model_locked $model_locked
-    bench::say model_coarse $coarse
-    bench::say model_fine $fine
-    bench::say model_delay_ps $model_delay
-    bench::say transistor_locked [dict get $figures locked]
-    bench::say transistor_coarse [dict get $figures coarse_code]
-    bench::say transistor_fine [dict get $figures fine_code]
-    bench::say transistor_delay_ps $transistor_delay
-    bench::say delay_difference_ps [expr {$model_delay - $transistor_delay}]
-    bench::say delay_error_ps [expr {abs($model_delay - $transistor_delay)}]
-    bench::say offset_ps [dict get $tables offset_ps]
-    bench::say skew_cold_ps [expr {$cold_skew - $locked_skew}]
-    bench::say skew_hot_ps [expr {$hot_skew - $locked_skew}]
-    bench::say drift_ps [expr {max(abs($cold_skew - $locked_skew), abs($hot_skew - $locked_skew))}]
-}
-
-# sweep: planted skew on the nominal net, and the 300 ps tiles
-proc bench::sweep {dir header netlist} {
-    set tables [bench::corner_tables $dir $header $netlist]
-    set corner_file [file join $dir tables.txt]
-    bench::write_tables $corner_file $tables [bench::environment SIGNOFF_TEMP] \
-        "corner [bench::environment SIGNOFF_CORNER], from block runs of the sweep bench, extracted fine_line and bpd"
-
-    set output [bench::icarus $dir [list +tables=$corner_file +mode=sweep +cnet=1.0 +drop=0 \
-        +from=$sweep::from_ps +to=$sweep::to_ps +step=$sweep::step_ps]]
-    bench::write [file join $dir sweep.log] $output
-    set points [sweep::points $output]
-    set range [sweep::table_range $tables 1.0 0.0]
-    set judged [sweep::judge $points $range [dict get $tables offset_ps]]
+    set locked_skew [tables::printed $output model_skew_ps]
+    set drift [tables::drift $output]
 
     bench::say late_limit_ps [dict get $range late_limit_ps]
     bench::say early_limit_ps [dict get $range early_limit_ps]
@@ -233,6 +224,21 @@ proc bench::sweep {dir header netlist} {
     foreach line [dict get $judged notes] {
         puts $line
     }
+    bench::say model_locked $model_locked
+    bench::say model_coarse $coarse
+    bench::say model_fine $fine
+    bench::say model_delay_ps $model_delay
+    bench::say transistor_locked [dict get $figures locked]
+    bench::say transistor_coarse [dict get $figures coarse_code]
+    bench::say transistor_fine [dict get $figures fine_code]
+    bench::say transistor_delay_ps $transistor_delay
+    bench::say delay_difference_ps [expr {$model_delay - $transistor_delay}]
+    bench::say delay_error_ps [expr {abs($model_delay - $transistor_delay)}]
+    bench::say offset_ps [dict get $tables offset_ps]
+    bench::say skew_locked_ps $locked_skew
+    bench::say skew_cold_ps [dict get $drift cold_ps]
+    bench::say skew_hot_ps [dict get $drift hot_ps]
+    bench::say drift_ps [dict get $drift drift_ps]
 }
 
 proc tables::header_with_temperature {header folder temperature} {
@@ -242,15 +248,15 @@ proc tables::header_with_temperature {header folder temperature} {
     return $path
 }
 
-if {[llength $argv] != 1 || [lindex $argv 0] ni {model sweep}} {
-    puts stderr "usage: tclsh model/bench.tcl model|sweep"
+if {[llength $argv] != 0} {
+    puts stderr "usage: tclsh model/bench.tcl"
     exit 2
 }
 if {[catch {
     set dir [bench::environment SIGNOFF_DIR]
     set header [bench::environment SIGNOFF_HEADER]
     set netlist [bench::environment SIGNOFF_NETLIST]
-    bench::[lindex $argv 0] $dir $header $netlist
+    bench::model $dir $header $netlist
 } message]} {
     puts stderr "model bench: $message"
     exit 1

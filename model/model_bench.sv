@@ -1,6 +1,6 @@
-// The model with the controller's RTL on a tile net, for the model and
-// sweep benches. Plusargs choose the tables, the net, the planted skew and
-// the run.
+// The model with the controller's RTL on a tile net, for the model bench's
+// lock, drift and sweep runs. Plusargs choose the tables, the net, the
+// planted skew and the run.
 
 `timescale 1ns/1fs
 

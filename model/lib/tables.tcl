@@ -124,9 +124,11 @@ set wr_vecnames
 @LETS@
 wrdata waves.txt @NAMES@
 let last = length(time) - 1
+let end_time = time[last]
 let final_vdd = v(vdd)[last]
 let final_vdd_drv = v(vdd_drv)[last]
-echo "final vdd $&final_vdd" > final.txt
+echo "final end_time $&end_time" > final.txt
+echo "final vdd $&final_vdd" >> final.txt
 echo "final vdd_drv $&final_vdd_drv" >> final.txt
 .endc
 .end
@@ -314,6 +316,12 @@ proc tables::cycle_delays {table finals cycles} {
     return $result
 }
 
+# Block delays of one table run, from its folder
+proc tables::run_delays {folder cycles} {
+    lassign [waves::read_run $folder] table finals
+    return [tables::cycle_delays $table $finals $cycles]
+}
+
 # Mean of one delay over the measured cycles
 proc tables::mean_of {delays name} {
     return [tables::mean [lmap cycle $delays {dict get $cycle $name}]]
@@ -440,6 +448,23 @@ proc tables::bpd_deck {header netlist} {
     close $source
     set body [lsearch -all -inline -not -regexp $lines {^\s*\.include\s}]
     return [tables::deck_includes "Deskew model tables: detector decision point" $header $netlist][join $body "\n"]
+}
+
+# A figure that a model run printed once as "name = number"
+proc tables::printed {output name} {
+    set values [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $output]
+    if {[llength $values] != 2 || ![waves::is_number [lindex $values 1]]} {
+        error "tables: the model run does not give $name once as a number"
+    }
+    return [lindex $values 1]
+}
+
+# Drift of the held skew from 0 to 85 C, both skews from the one model run
+# that held the locked codes on the tables moved to each temperature
+proc tables::drift {output} {
+    set cold [tables::printed $output model_cold_skew_ps]
+    set hot [tables::printed $output model_hot_skew_ps]
+    return [dict create cold_ps $cold hot_ps $hot drift_ps [expr {$hot - $cold}]]
 }
 
 # Figures that a deck echoed as "name = number"

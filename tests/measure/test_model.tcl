@@ -209,4 +209,36 @@ proc model_tests::test_held_delay {} {
     testing::expect_error {tables::held_delay $table [finals] 8} "*held cycles after LOCKED*" "too few cycles"
 }
 
+proc model_tests::test_table_run_cut_short_fails {} {
+    variable cases
+    testing::expect_error {tables::run_delays [file join $model_tests::cases short_run] {{16 16 1}}} "*ends at*" "short table run"
+}
+
+proc model_tests::drift_output {cold hot} {
+    return "model_skew_ps = 4.100\nmodel_cold_skew_ps = $cold\nmodel_hot_skew_ps = $hot\n"
+}
+
+proc model_tests::test_drift_known_answer {} {
+    variable cases
+    set channel [open [file join $cases drift_run.log] r]
+    set drift [tables::drift [read $channel]]
+    close $channel
+    testing::expect_near [dict get $drift drift_ps] 40.6 1e-9 drift_ps
+    testing::expect_near [dict get $drift cold_ps] 2.3 1e-9 cold_ps
+    testing::expect_near [dict get $drift hot_ps] 42.9 1e-9 hot_ps
+}
+
+proc model_tests::test_drift_sign_both_orders {} {
+    testing::expect_near [dict get [tables::drift [drift_output -9.2 16.7]] drift_ps] 25.9 1e-9 "hot above cold"
+    testing::expect_near [dict get [tables::drift [drift_output 16.7 -9.2]] drift_ps] -25.9 1e-9 "hot below cold"
+    set reordered "model_hot_skew_ps = 16.7\nmodel_cold_skew_ps = -9.2\n"
+    testing::expect_near [dict get [tables::drift $reordered] drift_ps] 25.9 1e-9 "lines in the other order"
+}
+
+proc model_tests::test_drift_garbled_fails {} {
+    testing::expect_error {tables::drift [model_tests::drift_output nan 16.7]} "*model_cold_skew_ps once*" "cold not a number"
+    testing::expect_error {tables::drift "model_cold_skew_ps = 1.0\n"} "*model_hot_skew_ps once*" "hot missing"
+    testing::expect_error {tables::drift "[model_tests::drift_output 1.0 2.0]model_hot_skew_ps = 3.0\n"} "*model_hot_skew_ps once*" "hot twice"
+}
+
 testing::run_namespace model_tests

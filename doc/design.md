@@ -269,7 +269,7 @@ the outputs go unknown.
 
 The tables are one text file a corner, written by model/bench.tcl from runs
 of the blocks through signoff's header and netlist of that corner, so the
-extracted fine_line and bpd are in them. Four runs side by side make them:
+extracted fine_line and bpd are in them. Five runs make them, two at a time:
 
 | Run | Circuit | Gives |
 |---|---|---|
@@ -287,18 +287,26 @@ the whole channel at mid-code. Loads and supply drops between the driver rows
 are interpolated, and outside them the model holds the nearest row and says so
 once.
 
-The model bench then runs the model with the controller's RTL in Icarus on
-the planted tile, and the calibrate deck on transistors, and compares the
-CLK_IN to CLK_FB delay over the four held cycles after LOCKED. Each side finds
-its own codes, so an error in where the model locks (the detector's offset,
-for one) shows in delay_error_ps. For the drift, the whole channel runs at the
-model's locked codes at 0 and 85 C, those delays replace the tables' entries,
-and drift_ps is the larger move of the model's held skew from its locked
-value. The sweep bench makes the same tables and runs the model from reset at
-every planted skew from -600 to +600 ps in 10 ps steps on the nominal net.
-A skew inside the range that the tables give must lock within 30 ps, one
-outside must end with the range flag, and within 1 ps of a range end either
-ending passes.
+The model bench then runs the model with the controller's RTL in Icarus from
+reset at every planted skew from -600 to +600 ps in 10 ps steps on the
+nominal net. A skew inside the range that the tables give must lock within
+30 ps, one outside must end with the range flag, and within 1 ps of a range
+end either ending passes.
+
+The same bench runs the model on the planted tile, and the calibrate deck on
+transistors beside the table runs, and compares the CLK_IN to CLK_FB delay
+over the four held cycles after LOCKED. Each side finds its own codes, so an
+error in where the model locks (the detector's offset, for one) shows in
+delay_error_ps. For the drift, the whole channel runs at the model's locked
+codes at 0 and 85 C, and those delays replace the tables' entries. The model
+then holds its codes on the 0 C tables and on the 85 C tables, and drift_ps
+is the held skew at 85 C less the held skew at 0 C, both from that one model
+run (skew_cold_ps and skew_hot_ps). A tile that gets later as it warms
+therefore gives a positive drift.
+
+The sweep, the lock and the drift share one bench, so the tables are built
+once a corner. The planted coarse DAC fault therefore reruns the whole model
+bench at ss_cold.
 
 The model does not carry the VSN line's settling, so its coarse search sees
 each code settled where the transistors see it a third of a code late (F5),
