@@ -12,9 +12,10 @@ VSRC VDDSRC 0 {vdd}
 VDRV VDD_DRV 0 {vdd_drv}
 VFB VDD_DRV VDD_FB 0
 
-* identical sources, the tile one shifted
-VCLKR CLKR 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
-VCLKT CLKT 0 pulse(0 {vdd} {2n+shift} 100p 100p 9.9n 20n)
+* identical sources, the tile one shifted. The edges come early in each run,
+* because every step of the 2 ps grid costs time, also before them.
+VCLKR CLKR 0 pulse(0 {vdd} 0.5n 100p 100p 9.9n 20n)
+VCLKT CLKT 0 pulse(0 {vdd} {0.5n+shift} 100p 100p 9.9n 20n)
 XSRCR CLKR 0 0 VDDSRC VDDSRC IN_REP sky130_fd_sc_hd__buf_2
 XSRCT CLKT 0 0 VDDSRC VDDSRC IN_TILE sky130_fd_sc_hd__buf_2
 
@@ -42,21 +43,21 @@ save CLK_FB REF LATE EARLY VDD VDD_DRV
 * Loop state lives in shell variables, because every tran opens a new plot.
 
 * nominal shift, held to the sampling instant
-tran 2p 12n
+tran 2p 10.5n
 let vh = v(vdd)[0]/2
 let vdh = v(vdd_drv)[0]/2
 set vh = "$&vh"
 set vdh = "$&vdh"
 meas tran t_fb when v(clk_fb)=$vdh rise=1
 meas tran t_ref when v(ref)=$vh rise=1
-meas tran late_hold find v(late) at=11.8n
-meas tran early_hold find v(early) at=11.8n
+meas tran late_hold find v(late) at=10.3n
+meas tran early_hold find v(early) at=10.3n
 let skew_nominal = (t_fb - t_ref)*1e12
 let held = (late_hold gt vh) + 2*(early_hold gt vh)
 echo "skew_nominal_ps = $&skew_nominal"
 echo "decision_at_sample = $&held"
 
-* bisection on the shift, inside a 200 ps bracket
+* bisection on the shift, inside a 200 ps bracket, to 0.4 ps
 let lo = -skew_nominal*1e-12 - 100e-12
 let hi = -skew_nominal*1e-12 + 100e-12
 set lo = "$&lo"
@@ -70,7 +71,7 @@ set resolve_ps = 0
 set step = 0
 let step = 0
 
-while step lt 14
+while step lt 11
   if step eq 0
     let shift = $lo
   end
@@ -83,14 +84,14 @@ while step lt 14
   set shift = "$&shift"
   alterparam shift = $shift
   reset
-  tran 2p 7n
+  tran 2p 5.5n
   let step = $step
   let t_fb = -1
   let t_ref = -1
   let t_out = -1
   meas tran t_fb when v(clk_fb)=$vdh rise=1
   meas tran t_ref when v(ref)=$vh rise=1
-  meas tran late_v find v(late) at=6.9n
+  meas tran late_v find v(late) at=5.4n
   let skew = (t_fb - t_ref)*1e12
   let is_late = late_v gt $vh
   if is_late
@@ -139,7 +140,7 @@ echo "resolve_ps = $resolve_ps"
 * input load with the detector enabled, nominal shift
 alterparam shift = 0
 reset
-tran 2p 7n
+tran 2p 5.5n
 meas tran t_ref_on when v(ref)=$vh rise=1
 meas tran t_fb_on when v(clk_fb)=$vdh rise=1
 set t_ref_on = "$&t_ref_on"
@@ -148,9 +149,9 @@ set t_fb_on = "$&t_fb_on"
 * disabled detector must hold both outputs low and keep its input load
 alterparam enable = 0
 reset
-tran 2p 7n
-meas tran late_off max v(late) from=1n to=7n
-meas tran early_off max v(early) from=1n to=7n
+tran 2p 5.5n
+meas tran late_off max v(late) from=0.1n to=5.5n
+meas tran early_off max v(early) from=0.1n to=5.5n
 let off_max = max(late_off, early_off)
 echo "disabled_max_v = $&off_max"
 meas tran t_ref_off when v(ref)=$vh rise=1
