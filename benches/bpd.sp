@@ -13,7 +13,7 @@ VDRV VDD_DRV 0 {vdd_drv}
 VFB VDD_DRV VDD_FB 0
 
 * identical sources, the tile one shifted. The edges come early in each run,
-* because every step of the 2 ps grid costs time, also before them.
+* because every step of the grid costs time, also before them.
 VCLKR CLKR 0 pulse(0 {vdd} 0.5n 100p 100p 9.9n 20n)
 VCLKT CLKT 0 pulse(0 {vdd} {0.5n+shift} 100p 100p 9.9n 20n)
 XSRCR CLKR 0 0 VDDSRC VDDSRC IN_REP sky130_fd_sc_hd__buf_2
@@ -42,8 +42,11 @@ save CLK_FB REF LATE EARLY VDD VDD_DRV
 
 * Loop state lives in shell variables, because every tran opens a new plot.
 
+* A 4 ps step moves the offset by less than 0.01 ps against a 2 ps step at
+* tt and ss_cold, and an 8 ps step moves it by 0.4 ps at tt.
+
 * nominal shift, held to the sampling instant
-tran 2p 10.5n
+tran 4p 10.5n
 let vh = v(vdd)[0]/2
 let vdh = v(vdd_drv)[0]/2
 set vh = "$&vh"
@@ -84,7 +87,7 @@ while step lt 11
   set shift = "$&shift"
   alterparam shift = $shift
   reset
-  tran 2p 5.5n
+  tran 4p 5.5n
   let step = $step
   let t_fb = -1
   let t_ref = -1
@@ -140,7 +143,7 @@ echo "resolve_ps = $resolve_ps"
 * input load with the detector enabled, nominal shift
 alterparam shift = 0
 reset
-tran 2p 5.5n
+tran 4p 5.5n
 meas tran t_ref_on when v(ref)=$vh rise=1
 meas tran t_fb_on when v(clk_fb)=$vdh rise=1
 set t_ref_on = "$&t_ref_on"
@@ -149,7 +152,7 @@ set t_fb_on = "$&t_fb_on"
 * disabled detector must hold both outputs low and keep its input load
 alterparam enable = 0
 reset
-tran 2p 5.5n
+tran 4p 5.5n
 meas tran late_off max v(late) from=0.1n to=5.5n
 meas tran early_off max v(early) from=0.1n to=5.5n
 let off_max = max(late_off, early_off)
