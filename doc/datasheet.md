@@ -278,10 +278,13 @@ not modelled.
 | Parameter | Conditions | Min | Typ | Max | Unit | View | Run |
 |---|---|---|---|---|---|---|---|
 | Locked CLK_IN to CLK_FB delay, model less transistors | planted tile, each side by its own search | 1.40 | 1.40 | 2.75 | ps | model against extracted core | model, delay_error_ps |
-| Skew drift after lock, 0 to 85 C | codes held at lock | 16.7 | 16.7 | 38.8 | ps | model | model, drift_ps |
+| Skew drift after lock, 0 to 85 C | codes held at lock | 23.2 | 25.9 | 40.6 | ps | model | model, drift_ps |
 
 The model and the transistors lock at the same codes at all three corners.
-The drift is the larger move of the held skew at 0 or 85 C from its value at
-the corner's own temperature, and it is largest at ss_cold (+38.8 ps at
-85 C), 1.2 ps inside the 40 ps that the specification hopes for. A chip that
-warms by tens of degrees after lock should calibrate again.
+The drift is the held skew at 85 C less the held skew at 0 C, with the codes
+that the model locks at for the corner. Its figures are worked out from the
+held skews that the CI run printed (at tt -9.2 and +16.7 ps about the locked
+skew, at ss_cold -1.8 and +38.8 ps, at ff_hot -23.4 and -0.2 ps). It is
+largest at ss_cold, 40.6 ps against the 40 ps that the specification hopes
+for, and the model bench at ss_cold reads 40.7 ps. A chip that warms by tens
+of degrees after lock should calibrate again.

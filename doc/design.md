@@ -142,7 +142,10 @@ while enabled and only leakage while disabled.
 
 As drawn, the decision point is 3.9, 10.7 and 4.3 ps late at tt, ss_cold and
 ff_hot, and the detector resolves its closest tested time difference in 1.1,
-2.7 and 0.9 ns (bpd bench, extracted). The wiring of the drawn inner nodes
+2.7 and 0.9 ns (bpd bench, extracted, bisection to 0.05 ps). The bench's
+bisection now stops at a 0.4 ps bracket on a 4 ps grid, and reads 3.7 and
+10.7 ps, resolved in 0.97 and 2.16 ns, at tt and ss_cold. The resolve time
+is shorter only because the closest tested difference is larger. The wiring of the drawn inner nodes
 slows the latch and the stages before it, so their threshold mismatch turns
 into time. The latch, the restoring inverter and the NOR were widened against
 it, and the spread over 30 samples fell from 8.9 to 5.2 ps at one sigma, but

@@ -278,7 +278,11 @@ and two drift runs at every corner (about 30 CPU minutes each), and the sweep
 bench makes the tables again for its sweep (about 12 each), because benches
 share no results. `.ci/run` took 2872 s on 8 cores against the 30 minutes
 that CI aims at.
-Fix: not made. The item is in the pending list with the figure.
+Fix: the sweep runs inside the model bench on its tables, the detector
+bench's edges come earlier in each transient and its bisection stops at a
+0.4 ps bracket, the paths bench reads the third reference edge, and the fine
+bench steps at 20 ps. Single runs at tt and ss_cold put the whole run near
+120 CPU minutes. The item stays in the pending list until CI is timed.
 
 ## Model bench lost the channel of its calibrate deck
 Cause: the calibrate deck was split so that the reset-after-lock deck shares
@@ -293,3 +297,38 @@ two bounds of the three-sigma band, not the samples, so `make plots` stopped
 at the path mismatch histogram. Fix: the generator reads path_skew_ps from
 each sample's run log and fails on a sample that is missing, printed twice
 or garbled.
+
+## Cut waveform read as a failed lock
+Cause: the calibrate post script read a waveform cut at 17,000 of its 34,851
+lines as a channel that never locked (locked 0, residual 78 ps, exit 0),
+although final.txt held the locked codes. Nothing compared the waveform's
+length with the run.
+Fix: every deck writes the time of its last point into final.txt as
+end_time, and the post scripts and the model bench's table readers fail when
+the waveform ends elsewhere.
+
+## Drift printed as half the temperature span
+Cause: drift_ps was the larger move of the held skew at 0 or 85 C from the
+model's own locked skew, which comes from other tables. At tt it printed
+16.7 ps of a 25.9 ps span from 0 to 85 C, and at ss_cold 38.8 ps of 40.6 ps
+(model bench, CI run of acab2f6).
+Fix: drift_ps is the held skew at 85 C less the held skew at 0 C, both from
+the one model run on the tables moved to each temperature.
+
+## Larger time steps moved the path delays
+Cause: the benches' tran step of 20 ps is also their largest step, and nearly
+every point of a run is one step apart. Raising the largest step to 100 ps
+moved the tile path's delay by +41.5 ps and its skew against the replica from
+3.6 to 6.5 ps, 200 ps moved the delay by +29.5 ps, and 100 ps with trtol=1 by
++11.4 ps (paths bench, tt, extracted core). A 10 ps step moved the delay by
+-2.2 ps and the skew by +0.5 ps.
+Fix: the 20 ps step stays, and CI time is saved by shorter runs and tables
+built once a corner.
+
+## Earlier reset release moved the residual
+Cause: releasing reset at 195 ns in place of 255 ns would save a tenth of
+every calibrate run, but at ss_cold the first held edge came 0.7 ps later
+(residual 14.0 ps against 13.4 ps, calibrate bench, extracted core), because
+the fine lines' bias copies are still settling 60 ns earlier. At tt the
+residual moved by 0.05 ps.
+Fix: release stays at 255 ns.
