@@ -38,8 +38,8 @@ Cwire_vbn vbn 0 20f
 .control
 set num_threads=1
 save v(fine_in) v(fine_out) v(vdd)
-* A 20 ps step moves the steps by about 0.1 ps against a 10 ps step, far
-* inside the 1 ps between the largest step and its limit.
+* A 20 ps step moves the largest step by 0.1 ps against a 10 ps step at tt
+* and ss_cold, and halves the run.
 tran 20p 721n
 set wr_singlescale
 set wr_vecnames
