@@ -282,7 +282,7 @@ Fix: the sweep runs inside the model bench on its tables, the detector
 bench's edges come earlier in each transient and its bisection stops at a
 0.4 ps bracket, the paths bench reads the third reference edge, and the fine
 bench steps at 20 ps. Single runs at tt and ss_cold put the whole run at
-about 127 CPU minutes, still above the 120 that two cores allow, so the item
+about 130 CPU minutes, still above the 120 that two cores allow, so the item
 stays in the pending list.
 
 ## Model bench lost the channel of its calibrate deck
