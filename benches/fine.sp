@@ -38,14 +38,18 @@ Cwire_vbn vbn 0 20f
 .control
 set num_threads=1
 save v(fine_in) v(fine_out) v(vdd)
-tran 10p 721n
+* A 20 ps step moves the largest step by 0.1 ps against a 10 ps step at tt
+* and ss_cold, and halves the run.
+tran 20p 721n
 set wr_singlescale
 set wr_vecnames
 let clk_in = v(fine_in)
 let fine_out = v(fine_out)
 wrdata waves.txt clk_in fine_out
 let last = length(time) - 1
+let end_time = time[last]
 let vdd_final = v(vdd)[last]
-echo "final vdd $&vdd_final" > final.txt
+echo "final end_time $&end_time" > final.txt
+echo "final vdd $&vdd_final" >> final.txt
 .endc
 .end
