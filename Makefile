@@ -12,7 +12,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 PYTHON_EXE ?= python3
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: pdk all cosim synth layout layout_png model sweep typical_tables logic calibrate calibrate_early calibrate_mismatch \
+.PHONY: pdk all cosim synth layout layout_png model typical_tables logic calibrate calibrate_early calibrate_mismatch \
 	paths_mismatch range fine bpd paths codes flow test signoff clean \
 	plots plot_coarse plot_fine plot_calibration plot_mismatch plot_tools
 
@@ -93,21 +93,17 @@ range fine bpd paths: $(LAYOUTS)
 	@echo "$@: $(BENCH_ABOUT_$@) at $(CORNER), nominal sample"
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-# Model tables from block runs, the model's lock against the transistors'
-# and its drift; the sweep bench runs the planted-skew sweep on the model
+# Model tables from block runs, the model's lock against the transistors',
+# its drift and the planted-skew sweep on the model
 model: $(COSIM) $(LAYOUTS)
-	@echo "$@: tables, model and transistor lock at $(CORNER), about 15 CPU minutes"
+	@echo "$@: tables, model and transistor lock, drift and sweep at $(CORNER), about 10 CPU minutes"
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0
 
-sweep: $(LAYOUTS)
-	@echo "$@: tables and the model's sweep at $(CORNER), about 8 CPU minutes"
-	$(SIGNOFF) sim $(CONFIG) sweep --corner $(CORNER) --samples 0
-
-# Typical tables that the logic bench reads, from a sweep run at tt
-typical_tables: $(LAYOUTS)
-	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --samples 0 --out build/typical_tables
-	{ echo "# Typical tables of the logic bench, copied by make typical_tables from the sweep bench at tt"; \
-	  cat build/typical_tables/spec/sweep/tt/tables.txt; } > tests/cases/model_tables_typical.txt
+# Typical tables that the logic bench reads, from a model run at tt
+typical_tables: $(COSIM) $(LAYOUTS)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/typical_tables
+	{ echo "# Typical tables of the logic bench, copied by make typical_tables from the model bench at tt"; \
+	  cat build/typical_tables/spec/model/tt/tables.txt; } > tests/cases/model_tables_typical.txt
 
 # Controller around the model, and the reset test on the RTL and the mapped netlist
 logic: synth

@@ -65,16 +65,14 @@ let vdd_drv = v(vdd_drv)
 let coarse = 16*(v(c4) gt half) + 8*(v(c3) gt half) + 4*(v(c2) gt half) + 2*(v(c1) gt half) + (v(c0) gt half)
 let fine = 16*(v(f4) gt half) + 8*(v(f3) gt half) + 4*(v(f2) gt half) + 2*(v(f1) gt half) + (v(f0) gt half)
 wrdata waves.txt clk_in ref fb rst_n locked bpd_en vdd_drv coarse fine
-let final_time = time[last]
-let final_points = length(time)
+let end_time = time[last]
 let final_vdd = v(vdd)[last]
 let final_vdd_drv = v(vdd_drv)[last]
 let final_vdd_fb = v(vdd_fb)[last]
 let final_bpd_en = v(bpd_en)[last]
 let final_range = v(range_flag)[last] * v(vdd)[last]
 let final_watchdog = v(watchdog_flag)[last] * v(vdd)[last]
-echo "final time $&final_time" > final.txt
-echo "final points $&final_points" >> final.txt
+echo "final end_time $&end_time" > final.txt
 echo "final vdd $&final_vdd" >> final.txt
 echo "final vdd_drv $&final_vdd_drv" >> final.txt
 echo "final vdd_fb $&final_vdd_fb" >> final.txt

@@ -7,7 +7,6 @@ namespace eval hold {
     variable drooped_cycles 10
     variable biased_cycles 10
     variable settled_cycles 4
-    variable end_tolerance 1e-5
 }
 
 # CLK_FB is judged at half of the tile supply at each instant, because the
@@ -53,20 +52,15 @@ proc hold::figures {table finals} {
     variable drooped_cycles
     variable biased_cycles
     variable settled_cycles
-    variable end_tolerance
 
     set vdd [waves::final_value $finals vdd]
     set vdd_drv [waves::final_value $finals vdd_drv]
     if {$vdd <= 0 || $vdd_drv <= 0} {
         error "hold: supplies of $vdd V and $vdd_drv V at the end of the run"
     }
+    waves::check_end $table $finals waves.txt
     set times [waves::column $table time]
     set data_end [lindex $times end]
-    set run_end [waves::final_value $finals time]
-    set points [waves::final_value $finals points]
-    if {[llength $times] != $points || abs($data_end - $run_end) > $end_tolerance * $run_end} {
-        error "hold: the waveform ends at $data_end s after [llength $times] points, and the run at $run_end s after $points"
-    }
     set half [expr {$vdd / 2.0}]
 
     # edges

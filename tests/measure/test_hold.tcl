@@ -15,12 +15,12 @@ namespace eval hold_tests {
 }
 
 proc hold_tests::finals {args} {
-    return [dict merge {time 840e-9 vdd 1.8 vdd_drv 1.65 vdd_fb 1.65 bpd_en 0 range_flag 0 watchdog_flag 0
+    return [dict merge {end_time 840e-9 vdd 1.8 vdd_drv 1.65 vdd_fb 1.65 bpd_en 0 range_flag 0 watchdog_flag 0
         locked_at 150e-9 droop_start 230e-9 droop_end 430e-9 step_at 630e-9 droop_mv 50 bias_step_percent 10} $args]
 }
 
 proc hold_tests::figures {table args} {
-    return [hold::figures $table [finals points [llength [dict get $table time]] {*}$args]]
+    return [hold::figures $table [finals {*}$args]]
 }
 
 proc hold_tests::supply {time} {
@@ -120,16 +120,13 @@ proc hold_tests::test_no_lock {} {
 }
 
 proc hold_tests::test_short_waveform_fails {} {
-    set whole [run [skews]]
-    set points [llength [dict get $whole time]]
-    set cut [dict map {name values} $whole {lrange $values 0 end-400}]
-    testing::expect_error {hold::figures $cut [hold_tests::finals points $points]} "*waveform ends*" "waveform cut short"
-    testing::expect_error {hold::figures $whole [hold_tests::finals points [expr {$points + 1}]]} "*waveform ends*" "one point short"
+    set cut [dict map {name values} [run [skews]] {lrange $values 0 end-400}]
+    testing::expect_error {hold::figures $cut [hold_tests::finals]} "*waves.txt ends at*" "waveform cut short"
 }
 
 proc hold_tests::test_garbled_input_fails {} {
     set table [run [skews]]
-    set finals [dict remove [finals points [llength [dict get $table time]]] droop_start]
+    set finals [dict remove [finals] droop_start]
     testing::expect_error {hold::figures $table $finals} "*no final value droop_start*" "final.txt without the droop"
     testing::expect_error {hold_tests::figures $table step_at 400e-9} "*out of order*" "bias step before the droop ends"
 }
