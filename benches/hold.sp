@@ -13,7 +13,7 @@ save v(clk_in) v(xdut.ref) v(clk_fb) v(rst_n) v(locked) v(range_flag) v(watchdog
 
 * lock, or 104 cycles after release
 stop when v(locked) > 0.5
-stop when time > 2350n
+stop when time > 2300n
 tran 20p 6000n
 let last = length(time) - 1
 let locked_at = 0
@@ -34,8 +34,8 @@ if v(locked)[last] > 0.5
 
   * VDD_DRV and VDD_FB 50 mV down over 200 ns, then ten cycles
   let droop_end = droop_start + 200n
-  alter @vdrv[pwl] = [ 0 0 100n $&supply $&droop_start $&supply $&droop_end $&lowered ]
-  alter @vfb[pwl] = [ 0 0 100n $&supply $&droop_start $&supply $&droop_end $&lowered ]
+  alter @vdrv[pwl] = [ 0 0 50n $&supply $&droop_start $&supply $&droop_end $&lowered ]
+  alter @vfb[pwl] = [ 0 0 50n $&supply $&droop_start $&supply $&droop_end $&lowered ]
   let step_at = droop_end + 200n
   delete all
   stop when time > $&step_at

@@ -332,7 +332,12 @@ every calibrate run, but at ss_cold the first held edge came 0.7 ps later
 (residual 14.0 ps against 13.4 ps, calibrate bench, extracted core), because
 the fine lines' bias copies are still settling 60 ns earlier. At tt the
 residual moved by 0.05 ps.
-Fix: release stays at 255 ns.
+Fix: release stays 155 ns after the supply ramp ends, and the ramp takes
+50 ns in place of 100 ns, which saves 50 ns of every channel run with the
+bias lines given their full settling time. The calibrate bench then reads
+6.64 and 13.40 ps at tt and ss_cold (extracted core), at the same codes, and
+locks one cycle sooner only because release now falls at another point of
+the reference cycle.
 
 ## Hold bench counted nine cycles after the bias step
 Cause: the post script took the REF edges from the bias step to half a period
