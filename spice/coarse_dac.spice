@@ -58,8 +58,13 @@ XVSND VSN VSN VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=4.4 ad=0.319 as=0.319 pd=2
 XDUMPD DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=4.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ twin of the VSN diode
 Cwire_vsn VSN VSS 5f
 
-* reduced copy for the PMOS starving line, so the heads run near 1.5 uA
-XVSPM VSP VSN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a third of a VSN finger's W/L
-XVSPD0 VSP VSP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the coarse line's head geometry
+* PMOS starving line from eight units of its own
+* The heads set only the falling edge, which the loop does not compare, so
+* VSP need not follow the code. Taking it from VBP keeps every extra gate off
+* VSN, which must settle within a cycle of each code step.
+XUH SH VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ eight unit fingers, 0.43 uA
+XHD SH SH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-width diode, accuracy is not needed
+XHM VSP SH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the diode into VSP
+XVSPD0 VSP VSP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of a head's W/L, so the heads run near 1.6 uA
 Cwire_vsp VSP VSS 5f
 .ends coarse_dac
