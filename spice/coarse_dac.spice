@@ -65,6 +65,6 @@ Cwire_vsn VSN VSS 5f
 XUH SH VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ eight unit fingers, 0.43 uA
 XHD SH SH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-width diode, accuracy is not needed
 XHM VSP SH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the diode into VSP
-XVSPD0 VSP VSP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of a head's W/L, so the heads run near 1.6 uA
+XVSPD0 VSP VSP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four times a head's length, so a head carries a few times the copy's current
 Cwire_vsp VSP VSS 5f
 .ends coarse_dac

@@ -26,8 +26,10 @@ VDD_DRV is 100 mV below VDD at every crossing, as at the sign-off corners.
 ## Block benches
 
 One run each, nominal sample, extracted fine_line and bpd, schematic for the
-other blocks. The detector rows come from the final detector (commit a6847ee),
-the others from commit 1e52148, whose detector had the same input load.
+other blocks. The detector and fine_line rows come from the final detector
+(commit a6847ee) and commit 1e52148, with the li replica at 1/16. The range and
+paths rows come from the met1 replica at 1/6 and the coarse path with steering
+windows (commit 8e092cc).
 
 | Block | Bench, figure | ss_hot_low | ff_hot_low | ff_cold_high | sf_typ | fs_typ | sf_cold_low | fs_cold_low | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -36,42 +38,48 @@ the others from commit 1e52148, whose detector had the same input load.
 | bpd | bpd, ref_shift_ps | -0.74 | -0.53 | -0.51 | -0.88 | -0.48 | -0.95 | -0.47 | -0.60 | -0.10 |
 | fine_line | fine, max_step_ps | 4.35 | 3.44 | 3.82 | 4.17 | 3.70 | 4.26 | 3.78 | 4.16 | 3.47 |
 | fine_line | fine, min_step_ps | 4.07 | 3.23 | 3.66 | 3.83 | 3.51 | 3.93 | 3.53 | 3.80 | 3.26 |
-| coarse_dac, coarse_line | range, earlier_ps | 380 | 353 | 421 | 418 | 399 | 407 | 389 | 409 | 401 |
-| coarse_dac, coarse_line | range, later_ps | 450 | 423 | 518 | 515 | 483 | 504 | 478 | 507 | 481 |
-| coarse_dac, coarse_line | range, largest_coarse_step_ps | 31.0 | 29.3 | 35.2 | 35.7 | 33.5 | 34.1 | 32.5 | 34.9 | 33.8 |
-| coarse_dac, coarse_line | range, fine_half_to_coarse | 1.79 | 1.55 | 1.53 | 1.66 | 1.53 | 1.80 | 1.62 | 1.68 | 1.35 |
-| coarse_dac, coarse_line | range, nominal_skew_ps | 6.0 | 21.2 | -2.0 | 1.4 | 5.2 | -5.1 | -0.5 | -11.6 | 51.2 |
-| both paths | paths, path_skew_ps | 6.2 | 21.1 | -2.2 | 1.4 | 5.0 | -4.6 | -0.6 | -11.5 | 51.1 |
+| coarse_dac, coarse_line | range, earlier_ps | 335 | 310 | 370 | 362 | 356 | 353 | 343 | 358 | 355 |
+| coarse_dac, coarse_line | range, later_ps | 389 | 363 | 442 | 441 | 421 | 434 | 412 | 433 | 415 |
+| coarse_dac, coarse_line | range, largest_coarse_step_ps | 29.3 | 28.3 | 32.5 | 32.5 | 31.8 | 30.7 | 30.5 | 31.7 | 32.8 |
+| coarse_dac, coarse_line | range, fine_half_to_coarse | 1.95 | 1.64 | 1.68 | 1.83 | 1.62 | 2.01 | 1.73 | 1.85 | 1.41 |
+| coarse_dac, coarse_line | range, nominal_skew_ps | 0.9 | 3.6 | -2.8 | 2.0 | 2.7 | 2.0 | 3.0 | -5.5 | 13.6 |
+| both paths | paths, path_skew_ps | 0.8 | 3.5 | -3.1 | 1.9 | 2.6 | 2.2 | 2.6 | -5.6 | 12.9 |
 
 ## Whole channel
 
-The calibrate bench was run at the crossing with the least range margin and
-at the two with the largest detector offset (nominal sample, extracted
-fine_line and bpd, final design).
+The calibrate bench was run at the two crossings with the least earlier range
+against their planted skew, with the met1 replica and the steering windows
+(commit 8e092cc), and before that at the two crossings with the largest
+detector offset (li replica at 1/16, final detector). Each is the nominal
+sample with extracted fine_line and bpd.
 
-| Crossing | Why | locked | residual_ps | uncal_ps | lock_cycles | codes |
-|---|---|---|---|---|---|---|
-| ss_hot_low | least earlier range against the planted skew | 1 | 1.6 | 105.1 | 17 | 10/21 |
-| ss_cold_rc_low | largest detector offset | 1 | 16.8 | 78.3 | 11 | 13/18 |
-| sf_typ | second largest detector offset | 1 | 14.1 | 81.3 | 17 | 12/23 |
+| Crossing | Why | Netlists | locked | residual_ps | uncal_ps | lock_cycles | codes |
+|---|---|---|---|---|---|---|---|
+| ss_hot_low | least earlier range against the planted skew | 8e092cc | 1 | 3.1 | 100.1 | 15 | 10/19 |
+| ff_hot_low | least earlier range | 8e092cc | 1 | 7.0 | 86.8 | 14 | 11/19 |
+| ss_cold_rc_low | largest detector offset | a6847ee | 1 | 16.8 | 78.3 | 11 | 13/18 |
+| sf_typ | second largest detector offset | a6847ee | 1 | 14.1 | 81.3 | 17 | 12/23 |
 
 ## What failed
 
-- nominal_skew at ff_hot_rc_high is 51.2 ps against the 30 ps of its row. The
-  replica's net uses an li resistor, whose temperature coefficient and
-  resistance corner are far smaller than those of the tile net's narrow met3,
-  so REF runs early when the tile net is hot and resistive. The loop corrects
-  it, and it uses 51 ps of the 401 ps earlier range there. A metal resistor of
-  3.2 kohm is several mm long, so the fix is not made and the case stays in
-  the pending list.
 - The drawn detector's offset is 16.2 ps at ss_cold_rc_low against the 15 ps
-  of bpd_offset, and 14.9 ps at sf_typ. The offset grows at sf and at ss with
-  low passives, and the case stays in the pending list.
+  of bpd_offset, and 14.9 ps at sf_typ (bpd bench with the li replica's REF
+  edge, as in the table). With the met1 replica's REF edge (commit 8e092cc) the
+  same bench reads 15.8 and 14.0 ps. The offset grows at sf and at ss with low
+  passives, and the case stays in the pending list.
   The channel still locks at both, with a residual of 16.8 and 14.1 ps
   against 30 ps. With the previous detector one bisection step at
   ss_cold_rc_low did not resolve within the bench's 7 ns, which the wider
   latch cured.
+- Before the replica net was moved to met1 at 1/6, nominal_skew at
+  ff_hot_rc_high was 51.2 ps against the 30 ps of its row, because the li
+  resistor follows neither the temperature nor the res corner of the tile
+  net's met3. It is now 13.6 ps there (see "Design of the deskew channel",
+  section "Replica net").
 
 Every other figure holds its row at every crossing. The earlier range is at
-least 353 ps, against a planted skew of 105 ps at ss_hot_low plus 3 sigma of
-path mismatch (142 ps) plus one coarse step (31 ps), 278 ps in all.
+least 310 ps (ff_hot_low), against a planted skew of 86.8 ps there plus
+3 sigma of path mismatch (154 ps at tt) plus one coarse step (28.3 ps), 269 ps
+in all. At ss_hot_low it is 335 ps against 100.1 + 154 + 29.3 = 284 ps. The
+steering windows took about 10% of the range (353 ps at ff_hot_low before),
+so ff_hot_low is now the crossing with the least margin.

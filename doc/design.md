@@ -5,7 +5,7 @@
 The channel delays the 50 MHz reference twice. The tile path runs through a
 coarse and a fine delay line into the tile driver, which drives the compute
 tile's clock net. The replica path is the same coarse and fine line held at
-mid-code (16, 16), followed by a replica of the tile driver with a 1/16 copy of
+mid-code (16, 16), followed by a replica of the tile driver with a 1/6 copy of
 the nominal net as its load. Its far end is REF, the edge that the tile clock
 is aligned to. The detector (bpd) compares REF with CLK_FB, the far end of the
 tile net, on every rising edge.
@@ -33,11 +33,11 @@ watchdog stops the search at 96 cycles with its own flag.
 |---|---|
 | clock_input | Input inverter, two identical path buffers, and CLK_CTRL gated by a latch that is transparent while the inverted clock is low, so BPD_EN can change at any time without a runt pulse. |
 | bias | Ten-finger NMOS diode on IBIAS (2 uA from the bench) driving the VBN line, and the one PMOS reference of both coarse DACs: 8 uA into a 148-finger diode on the VBP line. |
-| coarse_dac | PMOS unit sources of 54 nA (W = 0.42, L = 4) on the shared VBP line. An 80-unit offset plus the 31 code units are steered either into the VSN diode or into an identical dump diode, so the supply current does not change with code. A reduced copy makes VSP. Code 31 gives the least current and the longest delay. |
-| coarse_line | Two current-starved inverters, both edges starved (NMOS foot on VSN, PMOS head on VSP), each restored by a long-channel inverter. A PMOS steering switch holds each foot's drain at VDD while the stage input is low. |
+| coarse_dac | PMOS unit sources of 54 nA (W = 0.42, L = 4) on the shared VBP line. An 80-unit offset plus the 31 code units are steered either into the VSN diode or into an identical dump diode, so the supply current does not change with code. Eight more units feed a small NMOS mirror that makes VSP, so VSP does not follow the code and puts no load on VSN. Code 31 gives the least current and the longest delay. |
+| coarse_line | Two current-starved inverters, both edges starved (NMOS foot on VSN, PMOS head on VSP), each restored by a long-channel inverter. A PMOS steering switch holds each foot's drain at VDD in a window before the stage input rises. |
 | fine_line | Two inverters loaded by binary-weighted unit NMOS varactors (31 per stage), whose channels are driven by the inverted code bit. The loaded stages are starved from a local fixed copy of the bias, so the fine step goes as C V / I like the coarse step and follows it over corners. Drawn. |
 | tile_driver | Four tapered inverters on VDD_DRV (NMOS 1, 6.72, 18 and 48 um). |
-| replica_driver | The tile driver's first stage at full size with the same load (the 1/16 second stage plus dummy gates), the later stages at 1/16, and a 3.2 kohm, 62.5 fF pi section. The far-end capacitor is reduced by the drawn detector's input (6.9 fF) and the REF wiring. |
+| replica_driver | The tile driver's first stage at full size with the same load (the 1/6 second stage plus dummy gates), the later stages at 1/6, and a 1.2 kohm met1 resistor with 167 fF in all. The end capacitors are reduced by the wire's own capacitance, and the far one also by the drawn detector's input (6.9 fF) and the REF wiring. |
 | bpd | Two comparators on VDD, each judging its input at half of its own rail, then the restoring inverter, the NOR with the enable, a NAND racing latch and Schmitt output inverters. Drawn. |
 
 ## Matching of the two paths
@@ -60,8 +60,11 @@ path was rebuilt around four changes.
   had to keep its feet small. Each starved stage now has a PMOS steering switch
   that holds the foot's drain at VDD and keeps its current flowing while the
   stage input is low. At the input's rise the switch pair hands the current
-  over, and X falls from VDD at the foot's current. The cost is the foot
-  current for half of each period, about 10 uA for the two paths.
+  over, and X falls from VDD at the foot's current. Steering for the whole
+  low half of the period cost about 10 uA for the two paths, so it now runs
+  only in a window before the input rises. Stage 0 steers once the line's own
+  output has fallen, and stage 1 from the rise of IN until R0 rises, which is
+  a little over a nanosecond.
 - Long restoring inverters. X falls slowly (about 0.6 mV/ps) and a minimum
   NMOS mismatches by about 50 mV in this PDK, so the restoring inverter's trip
   point moved the edge by tens of ps. The restoring inverters are now
@@ -73,13 +76,15 @@ An offset of 80 units keeps the largest coarse step near 33 ps at every corner
 and crossing (range bench, schematic), well below 15 fine steps.
 
 The paths bench holds both paths at mid-code on the nominal net and prints
-their skew. Its 30-sample row reads 157 ps at three sigma about the mean
-(mean 15 ps, sigma 47.5 ps; tt, extracted fine_line and bpd). The figure carries
-the sampling spread of 30 samples: the same bench with its lines in another
-order drew other samples and read 186 ps. The 100-sample run is the better
-estimate of the spread. The 100-sample
-run is `make paths_mismatch`, and its last result is in the table below
-(mean less 3 sigma -143.2 ps, mean plus 3 sigma +158.0 ps).
+their skew. With the steering windows and the 1/6 replica its 30-sample row
+reads 169.5 ps (mean 15.2 ps, sigma 51.4 ps, mean less 3 sigma -139.1 ps; tt,
+extracted fine_line and bpd), where the earlier netlists read 157 ps (sigma
+47.5 ps). The figure carries the sampling spread of 30 samples: the same bench
+with its lines in another order drew other samples and read 186 ps. The
+100-sample run is the better estimate of the spread. It is
+`make paths_mismatch`, and its last result, on the earlier netlists, is in the
+table below (mean less 3 sigma -143.2 ps, mean plus 3 sigma +158.0 ps). It was
+not run again after the changes.
 
 | Run | Samples | Mean | Sigma | Worst sample |
 |---|---|---|---|---|
@@ -99,11 +104,143 @@ fine_line, schematic bpd).
 
 VSN moves with every code step. A larger diode and feet match better but load
 VSN more, and the diode's gm is fixed by the DAC current. The chosen size
-settles VSN with a time constant near 7 ns (coarse path alone, ff_hot, after a
-jump from code 31 to 16), so 10 ns after a one-code step about a quarter of
-the step (some 8 ps) is still missing. The coarse search can therefore freeze
-about a third of a code late, which the fine search covers:
-fine_half_to_coarse is at least 1.35 at every corner and crossing.
+settles VSN with a time constant near 6 ns (coarse path alone, ff_hot, after a
+jump from code 31 to 16, fitted 2 to 8 ns after the step: 5.9 ns, against
+6.2 ns with the earlier netlists). The delay error one cycle after that jump
+is 96 ps, against 106 ps before. So 10 ns after a one-code step about a
+quarter of the step (some 8 ps) is still missing. The coarse search can
+therefore freeze about a third of a code late, which the fine search covers:
+fine_half_to_coarse is at least 1.41 at every corner and crossing (range
+bench).
+
+VBP now also carries the sixteen units that make the two VSP lines. At
+ss_cold it is 0.4 mV off at reset release and within 0.05 mV at the first code
+step at 340 ns (bias and both DACs alone, supply ramp in 100 ns).
+
+## Replica net
+
+The replica stands for the tile path on the nominal net, so REF must move
+with the tile net over temperature and over the res and cap corners. The tile
+net of the benches is 200 ohm of 0.3 um met3 between two MIM capacitors of
+0.5 pF. Its resistance rises by 32% from 0 to 85 C (tc1 3.42e-3 per K) and
+moves by +51% and -31% in the res corners, mostly because a 0.3 um line loses
+a large share of its width.
+
+The replica's later stages and its net are scaled by 1/6. Its resistor is
+1.2 kohm of met1 at 0.145 um, 1.03 mm as a serpentine. Met1 has nearly the
+temperature coefficient of met3 (3.18e-3 against 3.42e-3 per K), and at this
+width its width loss in the res corners moves it by the same fraction as the
+tile net's met3 (+51% and -32%). Magic's capacitance table gives about
+85 aF/um for an isolated met1 line, so the wire carries about 87 fF of its
+own. In the schematic it is split over four resistor sections as estimated
+wire loads, and each MIM end capacitor is reduced by half of it, so that the
+whole net is 167 fF. The far capacitor is reduced further by the detector's
+input (6.9 fF as drawn) and 3 fF of REF wiring. At 1.2 kohm a fF on REF moves
+it by about 1.2 ps, against 3.2 ps with the old 3.2 kohm.
+
+Note that the wire loads are plain capacitors, which do not follow the cap
+corner, while the bench's tile net is all MIM. About half of the replica's
+capacitance therefore stays put when the tile net's rises by 13% in the high
+cap corner, and REF runs early there. We take this to be most of what remains
+at the two corners with high passives (ss_cold and ff_hot_rc_high read 12.4
+and 13.6 ps), while the two with low passives read -3.0 and -5.6 ps (ff_hot
+and ss_cold_rc_low).
+
+The detector sees a different REF edge through the smaller resistor. The bpd
+bench reads a decision point of 3.1, 10.0 and 4.2 ps at tt, ss_cold and ff_hot
+(extracted bpd), against 3.9, 10.7 and 4.3 ps with the li replica, and REF
+moves by at most 0.36 ps when BPD_EN falls.
+
+### Nominal skew
+
+The range bench prints the skew of the two paths at mid-code on the nominal
+net as nominal_skew. Every corner and crossing is in the table below (range
+bench, schematic coarse path, extracted fine_line and bpd). The li figures
+at the three sign-off corners are from the sign-off run of commit acab2f6,
+those at the crossings from commit 1e52148. The crossings also stand beside
+the other block figures in "Crossed corners".
+
+| Corner | tt | ss_cold | ff_hot | ss_hot_low | ff_hot_low | ff_cold_high | sf_typ | fs_typ | sf_cold_low | fs_cold_low | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nominal_skew (ps), li at 1/16 | 3.9 | 6.3 | 11.3 | 6.0 | 21.2 | -2.0 | 1.4 | 5.2 | -5.1 | -0.5 | -11.6 | 51.2 |
+| nominal_skew (ps), met1 at 1/6 | 2.4 | 12.4 | -3.0 | 0.9 | 3.6 | -2.8 | 2.0 | 2.7 | 2.0 | 3.0 | -5.5 | 13.6 |
+
+The move over temperature comes from the paths bench, which holds both paths
+at mid-code on the nominal net, run at 0 and 85 C with each corner's process,
+supply and passives (`--at temp=0,85`, nominal sample, extracted fine_line and
+bpd). The old li replica is the same bench on the netlists before the change.
+
+| Corner at 0 and 85 C | li at 1/16, 0 C | 85 C | span | met1 at 1/6, 0 C | 85 C | span |
+|---|---|---|---|---|---|---|
+| tt (1.8 V) | -1.7 | 15.2 | 17.0 | 1.7 | 2.4 | 0.6 |
+| ss_cold (ss, 1.62 V, res and cap high) | 6.8 | 34.6 | 27.8 | 12.6 | 13.2 | 0.6 |
+| ss_hot_low (ss, 1.62 V, typical passives) | -8.8 | 6.2 | 15.0 | 2.2 | 0.8 | -1.4 |
+| ff_hot (ff, 1.98 V, res and cap low) | -5.2 | 11.6 | 16.7 | -7.5 | -3.6 | 3.9 |
+
+All figures are path_skew_ps in ps. The span that is left is of the order
+that the small difference in tc1 between met1 and met3 gives, about 2% of the
+replica net's resistance over 0 to 85 C.
+
+### Structures we did not use
+
+| Structure | Why not | Source of the figure |
+|---|---|---|
+| li at 1/16 (the first replica) | tc1 of 6.0e-4 per K and a small res corner against met3. REF runs early when hot and in the high res corner: nominal_skew 51.2 ps at ff_hot_rc_high, span over 0 to 85 C of 17.0 ps at tt and 27.8 ps at ss_cold. | range and paths benches, schematic coarse path, extracted fine_line and bpd |
+| metal at 1/16 | 3.2 kohm of minimum met1 is about 2.6 mm (the model's effective width is 0.10 um) with some 220 fF of its own, against 62.5 fF for the whole scaled net. | hand calculation from the kit's sheet resistance and Magic's capacitance table |
+| li with a series metal section | The mix takes a tc1 between li's and metal's, so some of the error stays, and the metal section still brings its own capacitance. Half of each gives about 1.9e-3 per K, so REF would still run about half as early as with li alone. | hand calculation |
+| met3 or met4 at 0.3 um, 1/6 | The same layer and width as the tile net would track it exactly, but 1.2 kohm is 7.2 mm with about 620 fF of its own, against 167 fF. | hand calculation |
+| met1 at 1/7 or 1/8 | About 3 uA less at 1/7, but the far MIM capacitor is left with about 11 fF, so a wire that comes out 20% above its estimate cannot be absorbed. At 1/8 the wire (116 fF) and the detector's input leave nothing for the far capacitor. | hand calculation |
+| wire loads drawn as MIM capacitors | They would follow the bench's all-MIM net in the cap corners, but the drawn replica would then need capacitors that its wire already provides. | none |
+| met1 at its minimum width of 0.14 um | It moves by +53% and -32% in the res corners against +51% and -31% for the tile net. 0.145 um matches both within a percent. | hand calculation from the res corner parameters |
+
+## Supply current
+
+The scaled replica costs about 13.5 uA more than the li one, mostly the
+charge of its larger net. We gave most of it back in the coarse path, where
+the steered feet were the largest item that is not a net or a drawn block.
+The table splits the current after lock by block, from a run of the channel at
+the codes that the calibrate bench locks to at tt (12, 22), with the detector
+off and each block on its own supply source (tt, schematic coarse path,
+extracted fine_line and bpd). The run is not kept as a bench, and the totals
+agree with idd_locked_ua of the calibrate bench within 0.3 uA.
+
+| Block (uA at tt) | li replica at 1/16 | met1 replica at 1/6 | with the coarse path changes |
+|---|---|---|---|
+| clock_input | 2.1 | 2.1 | 2.4 |
+| bias (VBP reference) | 8.1 | 8.1 | 8.1 |
+| coarse_dac, both paths | 15.2 | 15.2 | 13.9 |
+| coarse_line, both paths | 16.3 | 16.3 | 10.2 |
+| fine_line, both paths | 24.7 | 24.7 | 24.7 |
+| replica_driver and net | 10.1 | 23.6 | 23.6 |
+| IBIAS | 2.0 | 2.0 | 2.0 |
+| total | 78.6 | 92.0 | 85.0 |
+| idd_locked_ua, calibrate bench | 78.8 | 92.3 | 85.1 |
+
+Two changes give the current back.
+
+- Steering windows. Stage 0 steers once the line's own output has fallen,
+  which is some 4 ns after IN falls, and stage 1 only from the rise of IN
+  until R0 rises. The coarse lines fall from 16.3 to 10.2 uA. FN1 now rises
+  while stage 0 switches, which we take to couple into VSN through the foot
+  (the waveforms were not examined). Both paths are about 200 ps faster at tt
+  (paths bench) and the range is about 10% smaller (earlier range 359 against
+  408 ps at tt, range bench).
+- VSP from its own units. Eight DAC units feed a small NMOS mirror into a VSP
+  diode a quarter of a head's W/L, where a copy of VSN used to make it. The
+  heads set only the falling edge, which the loop does not compare, so VSP
+  need not follow the code. The copy's gate no longer loads VSN, which settles
+  a little faster than before.
+
+After lock the calibrate bench reads 85.1 uA at tt, 79.2 uA at ss_cold and
+96.9 uA at ff_hot (89.3 uA at ff_hot with the li replica). Only the typical
+figure has a row, but note that ff_hot is close to 100 uA, so the current that
+tracking adds must be budgeted there as well. At tt the figure is 3 uA above
+the 82 uA that would leave room for tracking. Most of the rest is in the
+drawn fine lines and the VBP reference.
+
+We did not halve the VBP reference current (8 uA). At 4 uA VBP is still 75 mV
+off at reset release at ss_cold (bias and both DACs alone, supply ramp in
+100 ns), because the line slews from above at the reference current.
 
 ## Why the fine line is starved
 
