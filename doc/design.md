@@ -231,6 +231,18 @@ Two changes give the current back.
   need not follow the code. The copy's gate no longer loads VSN, which settles
   a little faster than before.
 
+The rows that the coarse path bears on were run again with both changes
+(nominal sample, schematic coarse path, extracted fine_line and bpd):
+
+| Check | Result |
+|---|---|
+| calibrate, tt, ss_cold, ff_hot | locked, residual 3.8, 13.1 and 7.2 ps, in 13, 20 and 17 cycles |
+| calibrate, ss_hot_low and ff_hot_low | locked, residual 3.1 and 7.0 ps |
+| calibrate_early, ff_hot | locked, residual 2.3 ps |
+| range, every corner and crossing | earlier range 310 ps or more (ff_hot_low), later range 363 ps or more, fine_half_to_coarse 1.41 or more (ff_hot_rc_high) |
+| fine, tt, ss_cold, ff_hot | largest step 4.18 ps (ss_cold), monotonic |
+| paths, 30 samples at tt | 169.5 ps, mean plus 3 sigma |
+
 After lock the calibrate bench reads 85.1 uA at tt, 79.2 uA at ss_cold and
 96.9 uA at ff_hot (89.3 uA at ff_hot with the li replica). Only the typical
 figure has a row, but note that ff_hot is close to 100 uA, so the current that
