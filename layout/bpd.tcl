@@ -61,7 +61,7 @@ proc device_cell {name} {
         set cell "${type}_[string map {. p} $param($name,l)]"
         set values [list l $param($name,l) viagl 100]
     } else {
-        set cell "${type}_[string map {. p} $param($name,w)]"
+        set cell "${type}_[string map {. p} $param($name,w)]_[string map {. p} $param($name,l)]"
         set values [list w $param($name,w) l $param($name,l) viagl 100]
     }
     if {[lsearch [cellname list allcells] $cell] < 0} {
@@ -87,8 +87,10 @@ proc terminals {name} {
     lassign $nets($name) drain gate source body
     set half [expr {round($param($name,w) * 100)}]
     set gate_y [expr {[string match *pfet* $model($name)] ? $half + 71 : $half + 62}]
-    return [list [list $drain bottom 44 0 1] [list $gate top 0 $gate_y 0] \
-        [list $source bottom -44 0 -1] [list $body bottom $ring($name) 0 0]]
+    # contacts move out by half of any length above 0.15 um
+    set contact [expr {44 + round(($param($name,l) - 0.15) * 100)}]
+    return [list [list $drain bottom $contact 0 1] [list $gate top 0 $gate_y 0] \
+        [list $source bottom -$contact 0 -1] [list $body bottom $ring($name) 0 0]]
 }
 
 proc is_pfet {name} {
