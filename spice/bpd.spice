@@ -8,22 +8,22 @@ XRRT VDD MIDR VSS sky130_fd_pr__res_high_po_1p41 l=20 $ 5 kohm, wide and long fo
 XRRB MIDR DIVR VSS sky130_fd_pr__res_high_po_1p41 l=19.6 $ MIDR within 1 mV of VDD/2 at tt and ss_cold
 XMRS DIVR BPD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 50 ohm, off when disabled
 XRFT VDD_FB MIDF VSS sky130_fd_pr__res_high_po_1p41 l=20 $ same as REF side
-XRFB MIDF DIVF VSS sky130_fd_pr__res_high_po_1p41 l=19.6 $ same as REF side
+XRFB MIDF DIVF VSS sky130_fd_pr__res_high_po_1p41 l=19.4 $ 1 percent short of XRRB, so the nominal decision point sits at 0 ps at tt
 XMFS DIVF BPD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as REF side
 
 * first stage, resistively loaded pairs on VDD
 * When disabled, the tail stays on and the loads turn off, so no current flows and the source
 * stays at ground. A tail turned off instead lets the source float up and takes about 2 fF off
 * REF, which would move the held REF edge by 4 ps after lock.
-XM1R A1R REF T1R VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ low-Vt for headroom at 1.62 V, sized for the 30-sample spread
-XM2R B1R MIDR T1R VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches XM1R
-XML1R A1R ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode load, low gain keeps the pole fast
-XML2R B1R ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XML1R
+XM1R A1R REF T1R VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ low-Vt for headroom at 1.62 V, L = 0.3 halves the threshold variance at little speed
+XM2R B1R MIDR T1R VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches XM1R
+XML1R A1R ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ triode load, a larger swing makes the second stage's offset cost less time
+XML2R B1R ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XML1R
 XMT1R T1R VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, the pair sets the current
-XM1F A1F FB T1F VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as REF side
-XM2F B1F MIDF T1F VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as REF side
-XML1F A1F ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as REF side
-XML2F B1F ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as REF side
+XM1F A1F FB T1F VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as REF side
+XM2F B1F MIDF T1F VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as REF side
+XML1F A1F ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as REF side
+XML2F B1F ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as REF side
 XMT1F T1F VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as REF side
 
 * input load balance
