@@ -26,14 +26,16 @@ VDD_DRV is 100 mV below VDD at every crossing, as at the sign-off corners.
 ## Block benches
 
 One run each, nominal sample, extracted fine_line and bpd, schematic for the
-other blocks. The detector rows come from the final detector (commit a6847ee),
-the others from commit 1e52148, whose detector had the same input load.
+other blocks. The detector rows come from the detector with the input pair at
+L = 0.3 um and the replica at 1/6 in met1 (attempt 5 of its spread row),
+the others from commit 1e52148, with the earlier detector and the replica at
+1/16 in li.
 
 | Block | Bench, figure | ss_hot_low | ff_hot_low | ff_cold_high | sf_typ | fs_typ | sf_cold_low | fs_cold_low | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bpd | bpd, offset_ps | 1.4 | 3.8 | 10.7 | 14.9 | 0.5 | 1.8 | 1.8 | 16.2 | 1.3 |
-| bpd | bpd, resolve_ps | 1678 | 1115 | 808 | 1244 | 1033 | 1985 | 1562 | 2515 | 974 |
-| bpd | bpd, ref_shift_ps | -0.74 | -0.53 | -0.51 | -0.88 | -0.48 | -0.95 | -0.47 | -0.60 | -0.10 |
+| bpd | bpd, offset_ps | -1.5 | -2.5 | 2.7 | 4.0 | -4.1 | 0.9 | -4.3 | 12.4 | -5.6 |
+| bpd | bpd, resolve_ps | 1773 | 1148 | 837 | 1414 | 1048 | 2272 | 1547 | 2512 | 815 |
+| bpd | bpd, ref_shift_ps | -0.32 | -0.32 | -0.23 | -0.27 | -0.24 | -0.25 | -0.19 | -0.18 | -0.24 |
 | fine_line | fine, max_step_ps | 4.35 | 3.44 | 3.82 | 4.17 | 3.70 | 4.26 | 3.78 | 4.16 | 3.47 |
 | fine_line | fine, min_step_ps | 4.07 | 3.23 | 3.66 | 3.83 | 3.51 | 3.93 | 3.53 | 3.80 | 3.26 |
 | coarse_dac, coarse_line | range, earlier_ps | 380 | 353 | 421 | 418 | 399 | 407 | 389 | 409 | 401 |
@@ -47,7 +49,8 @@ the others from commit 1e52148, whose detector had the same input load.
 
 The calibrate bench was run at the crossing with the least range margin and
 at the two with the largest detector offset (nominal sample, extracted
-fine_line and bpd, final design).
+fine_line and bpd, commit 1e52148 with the earlier detector and replica). It
+was not run again with the present detector.
 
 | Crossing | Why | locked | residual_ps | uncal_ps | lock_cycles | codes |
 |---|---|---|---|---|---|---|
@@ -64,13 +67,12 @@ fine_line and bpd, final design).
   it, and it uses 51 ps of the 401 ps earlier range there. A metal resistor of
   3.2 kohm is several mm long, so the fix is not made and the case stays in
   the pending list.
-- The drawn detector's offset is 16.2 ps at ss_cold_rc_low against the 15 ps
-  of bpd_offset, and 14.9 ps at sf_typ. The offset grows at sf and at ss with
-  low passives, and the case stays in the pending list.
-  The channel still locks at both, with a residual of 16.8 and 14.1 ps
-  against 30 ps. With the previous detector one bisection step at
-  ss_cold_rc_low did not resolve within the bench's 7 ns, which the wider
-  latch cured.
+- The earlier detector's offset was 16.2 ps at ss_cold_rc_low against the
+  15 ps of bpd_offset, and 14.9 ps at sf_typ. The channel still locked at
+  both, with a residual of 16.8 and 14.1 ps against 30 ps. The present
+  detector, with a longer input pair, narrower first-stage loads and its
+  decision point re-centred at tt, is at 12.4 ps at
+  ss_cold_rc_low and within 5.6 ps at every other crossing.
 
 Every other figure holds its row at every crossing. The earlier range is at
 least 353 ps, against a planted skew of 105 ps at ss_hot_low plus 3 sigma of

@@ -137,17 +137,44 @@ When BPD_EN falls, the comparators' tails stay on and their loads turn off, so
 no current flows and the input devices keep their sources at ground. Two
 standard-Vt gates that have a channel only while enabled balance the input
 load between the two states, so REF moves by less than 1 ps at the fall of
-BPD_EN (rows bpd_ref_shift and bpd_fb_shift). The detector draws about 2.4 mA
-while enabled and only leakage while disabled.
+BPD_EN (rows bpd_ref_shift and bpd_fb_shift). Each input presents 10.7 fF at
+mid-swing while enabled and 10.0 fF while disabled (extracted bpd, tt, small
+signal at 0.9 V). While enabled the detector draws 1.4 mA from VDD with both
+inputs low and 2.5 mA with both high, and 0.17 mA from VDD_FB. Disabled, it
+draws only leakage.
 
-As drawn, the decision point is 3.9, 10.7 and 4.3 ps late at tt, ss_cold and
-ff_hot, and the detector resolves its closest tested time difference in 1.1,
-2.7 and 0.9 ns (bpd bench, extracted). The wiring of the drawn inner nodes
-slows the latch and the stages before it, so their threshold mismatch turns
-into time. The latch, the restoring inverter and the NOR were widened against
-it, and the spread over 30 samples fell from 8.9 to 5.2 ps at one sigma, but
-mean plus 3 sigma is still 19.0 ps against 15 ps. The input pair and its tail
-set most of what is left.
+The input pairs are lvt devices at L = 0.3 um, so their threshold spread is
+about 30% lower than at 0.15 um, and the first stage's loads are 1.5 um wide, so
+the second stage gets a larger swing. The FB divider's lower resistor (XRFB)
+is 0.2 um shorter than the REF one, which puts the nominal decision point at
+zero at tt. Each 0.1 um of XRFB moves it by about 0.8 ps.
+
+| Corner | offset_ps | resolve_ps | ref_shift_ps |
+|---|---|---|---|
+| tt | 0.27 | 1126 | -0.26 |
+| ss_cold | 6.13 | 2501 | -0.27 |
+| ff_hot | 0.12 | 788 | -0.26 |
+
+These come from the bpd bench, nominal sample, extracted bpd, with the
+replica at 1/6 in met1. The crossed corners are listed with the other
+blocks' runs; the worst is 12.4 ps at ss_cold_rc_low.
+
+The spread over the 30 fixed-seed samples at tt is still too wide: mean
+-0.7 ps and sigma 7.0 ps, so mean less 3 sigma is -21.8 ps against -15 ps
+(bpd_offset_mismatch, pending). The kit draws a threshold shift per instance,
+in the order of the extracted netlist, so a redrawn layout can deal the same
+seeds to other devices, and the 30-sample sigma of one layout can differ from
+the expected one by a third. We therefore judge a change by the expected
+sigma. Every gate of the extracted detector is offset by 10 mV in turn, and
+each change of the REF path less the FB path is weighted by that device's
+threshold spread. That gives 6.2 ps today, of which the input pairs give
+4.2 ps, the second stage 3.4 ps and the third stage about 2 ps. The device on
+the divider side of each pair costs more than the one on the input, because
+with the triode tail it alone sets the first stage's current before the edge.
+Every change that slowed the first stage made the later stages cost more, so
+closing the row needs a faster front end at the same current or less wiring
+on the first two stages' nodes (11 to 12 fF each in the single row). The
+row's attempt records give the runs.
 
 ## Drawn blocks
 
