@@ -41,6 +41,6 @@ Cwire_2 W2 VSS 21.8f
 Cwire_3 W3 VSS 21.8f
 Cwire_far OUT VSS 10.9f
 
-* far half less the detector input (about 7 fF as drawn) and the REF wiring (3 fF)
-XCF OUT VSS sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 $ 29.9 fF, far half less half the wire, the detector input and wiring
+* far half less the detector input (10.7 fF as drawn, enabled, at mid-swing) and the REF wiring (3 fF)
+XCF OUT VSS sky130_fd_pr__cap_mim_m3_1 w=3.47 l=3.47 $ 26.1 fF, far half less half the wire, the detector input and wiring
 .ends replica_driver

@@ -37,7 +37,7 @@ watchdog stops the search at 96 cycles with its own flag.
 | coarse_line | Two current-starved inverters, both edges starved (NMOS foot on VSN, PMOS head on VSP), each restored by a long-channel inverter. A PMOS steering switch holds each foot's drain at VDD in a window before the stage input rises. |
 | fine_line | Two inverters loaded by binary-weighted unit NMOS varactors (31 per stage), whose channels are driven by the inverted code bit. The loaded stages are starved from a local fixed copy of the bias, so the fine step goes as C V / I like the coarse step and follows it over corners. Drawn. |
 | tile_driver | Four tapered inverters on VDD_DRV (NMOS 1, 6.72, 18 and 48 um). |
-| replica_driver | The tile driver's first stage at full size with the same load (the 1/6 second stage plus dummy gates), the later stages at 1/6, and a 1.2 kohm met1 resistor with 167 fF in all. The end capacitors are reduced by the wire's own capacitance, and the far one also by the drawn detector's input (6.9 fF) and the REF wiring. |
+| replica_driver | The tile driver's first stage at full size with the same load (the 1/6 second stage plus dummy gates), the later stages at 1/6, and a 1.2 kohm met1 resistor with 167 fF in all. The end capacitors are reduced by the wire's own capacitance, and the far one also by the drawn detector's input (10.7 fF) and the REF wiring. |
 | bpd | Two comparators on VDD, each judging its input at half of its own rail, then the restoring inverter, the NOR with the enable, a NAND racing latch and Schmitt output inverters. Drawn. |
 
 ## Matching of the two paths
@@ -135,7 +135,7 @@ tile net's met3 (+51% and -32%). Magic's capacitance table gives about
 own. In the schematic it is split over four resistor sections as estimated
 wire loads, and each MIM end capacitor is reduced by half of it, so that the
 whole net is 167 fF. The far capacitor is reduced further by the detector's
-input (6.9 fF as drawn) and 3 fF of REF wiring. At 1.2 kohm a fF on REF moves
+input (10.7 fF as drawn, enabled, small-signal at mid-swing at tt) and 3 fF of REF wiring. At 1.2 kohm a fF on REF moves
 it by about 1.2 ps, against 3.2 ps with the old 3.2 kohm.
 
 Note that the wire loads are plain capacitors, which do not follow the cap
