@@ -347,3 +347,71 @@ the first run at tt ended in an error and gave no figure.
 Fix: the window after the step is ten periods long, counted from the step,
 and the deck runs on for another 15 ns so that the last edge's CLK_FB is in
 the data. A run that stops inside the window now fails with its own message.
+
+## REF early when hot and with high passives
+Cause: the replica's 3.2 kohm was li, whose temperature coefficient (about
+6.0e-4 per K) and resistance corner are far smaller than those of the tile
+net's 0.3 um met3. nominal_skew read 51.2 ps at ff_hot_rc_high, and the paths
+bench moved by 27.8 ps from 0 to 85 C at ss_cold.
+Fix: the replica's later stages and net are scaled by 1/6, with 1.2 kohm of
+met1 at 0.145 um whose own capacitance is part of the net. nominal_skew is
+13.6 ps or less at every corner and crossing, and the 0 to 85 C span of the
+paths bench 3.9 ps or less (range and paths benches, schematic coarse path,
+extracted fine_line and bpd).
+
+## A smaller VSP copy loaded VSN
+Cause: halving the VSN copy that made VSP took a long device (L = 11) whose
+gate loaded VSN, and VSN's time constant after a code step grew from 6.2 to
+7.5 ns (coarse path alone, ff_hot).
+Fix: VSP comes from eight DAC units of its own through a small NMOS mirror,
+so nothing of the head line hangs on VSN (time constant 5.9 ns).
+
+## Steering window that shortened both paths
+Cause: opening the second stage's steering window at the rise of IN made
+both paths about 200 ps faster at tt and took about 10% of the range, which
+we take to be coupling into VSN through the foot (the waveforms were not
+examined).
+Fix: none. The change gives back 6 uA and the range stays 310 ps or more at
+every corner and crossing (range bench), so it was kept and the cause is
+still open.
+
+## Coarse line stopped with both windows gated from its output
+Cause: not found. With both stages' steering windows taken from the line's
+own output, the replica line stopped switching at tt and ngspice stopped with
+"timestep too small" (paths bench).
+Fix: that version was dropped. Stage 1 steers from the rise of IN until R0
+rises.
+
+## Half the VBP reference left VBP off at release
+Cause: at 4 uA the VBP line slews from above at the reference current and was
+still 75 mV off at reset release at ss_cold (bias and both DACs alone).
+Fix: the reference stays at 8 uA.
+
+## Detector spread judged on one draw
+Cause: the kit draws mismatch per device instance in the order of the
+extracted netlist, so a redrawn layout deals the same 30 seeds to other
+devices. A detector that changed only by 0.35 um of XRFB read 4.97 and then
+7.15 ps of sigma over the same seeds, so the 5.2 ps of the earlier best
+attempt was a favourable draw.
+Fix: each change is judged by its expected sigma as well, from offsetting
+every gate of the extracted detector by 10 mV in turn and weighting each by
+its threshold spread, and each attempt is still run with its 30 samples.
+
+## Detector layout cells named by width only
+Cause: the layout script reused the cell of an L = 0.15 um device for the
+longer input pair, and LVS failed on the gate length.
+Fix: device cells are named by width and length, and the contacts move with
+the gate length.
+
+## No headroom for a current-source tail
+Cause: a mirror-biased tail for the detector's first stage sat in triode
+before the edge, because the pair's source is within 0.1 V of ground at
+1.62 V (trial outside the recorded attempts).
+Fix: the triode tail stays.
+
+## Re-centring with the divider missed zero
+Cause: the decision point moved by about 8 ps per um of XRFB in attempts 4
+and 5, but by 22 ps per um and more in attempts 7 and 8, and attempt 6 was
+set from a faster stage-timing deck instead of the bench, so it missed zero
+by 5 ps. The cause of the changing slope was not found.
+Fix: XRFB is trimmed from bench runs of the nominal sample.
