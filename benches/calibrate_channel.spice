@@ -10,9 +10,9 @@ save v(clk_in) v(xdut.ref) v(clk_fb) v(rst_n) v(locked) v(range_flag) v(watchdog
 
 * Stop four held cycles after LOCKED, or 104 cycles after reset release.
 stop when v(locked) > 0.5
-tran 20p 2300n
+tran 20p 2350n
 let stopped_at = time[length(time) - 1]
-if stopped_at < 2.299e-6
+if stopped_at < 2.349e-6
   let hold_until = stopped_at + 95n
   delete all
   stop when time > $&hold_until

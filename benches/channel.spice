@@ -1,18 +1,19 @@
 * Whole channel with its controller and the planted tile net, from a supply
-* ramp to reset release at 205 ns. The deck that includes this sets tile_cnet
+* ramp to reset release at 255 ns. The deck that includes this sets tile_cnet
 * and drv_supply.
 .include spice/deskew.spice
 .include benches/tile_net.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supplies ramp in 50 ns, reset released 155 ns later
+* Supplies ramp in 50 ns and reset is released 200 ns later. At ss_cold the
+* delay lines switch on every cycle only from about 155 ns after the ramp.
 VDD vdd 0 pwl(0 0 50n {vdd})
 VDRV vdd_drv 0 pwl(0 0 50n {drv_supply})
 VFB vdd_fb 0 pwl(0 0 50n {drv_supply})
 VDIG vdig 0 pwl(0 0 50n {vdd})
 VBIAS bias_supply 0 pwl(0 0 50n {vdd})
 IBIAS bias_supply ibias 2u
-VRST rst_n 0 pwl(0 0 205n 0 205.2n {vdd})
+VRST rst_n 0 pwl(0 0 255n 0 255.2n {vdd})
 
 * reference clock through a kit buffer
 VCLK clk_source 0 pulse(0 {vdd} 0.95n 100p 100p 9.9n 20n)

@@ -13,7 +13,7 @@ save v(clk_in) v(xdut.ref) v(clk_fb) v(rst_n) v(locked) v(range_flag) v(watchdog
 
 * lock, or 104 cycles after release
 stop when v(locked) > 0.5
-stop when time > 2300n
+stop when time > 2350n
 tran 20p 6000n
 let last = length(time) - 1
 let locked_at = 0

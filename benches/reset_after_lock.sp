@@ -10,7 +10,7 @@ save v(clk_in) v(xdut.ref) v(clk_fb) v(rst_n) v(locked) v(range_flag) v(watchdog
 
 * first lock, or 104 cycles after release
 stop when v(locked) > 0.5
-stop when time > 2300n
+stop when time > 2350n
 tran 20p 6000n
 let last = length(time) - 1
 
@@ -42,7 +42,7 @@ if v(locked)[last] > 0.5
   echo "reset asserted from $&assert_at, CLK_IN edge at $&edge"
 
   * RST_N low for two cycles, on the same source as the power-up reset
-  alter @vrst[pwl] = [ 0 0 205n 0 205.2n $&vdd_now $&assert_at $&vdd_now $&assert_end 0 $&release_at 0 $&release_end $&vdd_now ]
+  alter @vrst[pwl] = [ 0 0 255n 0 255.2n $&vdd_now $&assert_at $&vdd_now $&assert_end 0 $&release_at 0 $&release_end $&vdd_now ]
   let settled = release_end + 1n
   delete all
   stop when time > $&settled

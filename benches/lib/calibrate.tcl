@@ -112,17 +112,15 @@ proc calibrate::figures {table finals} {
         error "calibrate: less than one whole reference period to average the supply over"
     }
 
-    # skew at mid-code, before the search
-    set before {}
-    foreach edge $reference_edges {
-        if {$edge < $release} {
-            set before $edge
-        }
+    # Skew at mid-code, on the first REF edge after release. The lines may
+    # not switch yet on every cycle before release at the slow corner, while
+    # after it the codes stay at 16 through the two synchronizing flops and
+    # the two ignored decisions.
+    set first_after [lindex [waves::after $reference_edges $release] 0]
+    if {$first_after eq {}} {
+        error "calibrate: no REF edge after reset release"
     }
-    if {$before eq {}} {
-        error "calibrate: no REF edge before reset release"
-    }
-    set uncalibrated [lindex [calibrate::skews [list $before] $feedback_edges] 0]
+    set uncalibrated [lindex [calibrate::skews [list $first_after] $feedback_edges] 0]
 
     # verdict
     set locked [expr {

@@ -69,7 +69,7 @@ proc calibrate_tests::finals {args} {
     return [dict merge {vdd 1.8 vdd_drv 1.7 bpd_en 0 range_flag 0 watchdog_flag 0 coarse 14 fine 22} $args]
 }
 
-# uncal 80 ps late at cycle 2, held cycles 8 to 11
+# 40 ps late at cycle 3, the first after release, held cycles 8 to 11
 proc calibrate_tests::skews {held} {
     return [concat {0 0 80 40 -30 20 -10 5} $held {0 0}]
 }
@@ -86,7 +86,7 @@ proc calibrate_tests::test_locked_run {} {
 
 proc calibrate_tests::test_late_tile_is_positive {} {
     set figures [calibrate::figures [run [skews {5 -12 7 3}]] [finals]]
-    testing::expect_near [dict get $figures uncal_ps] 80.0 0.05 uncal_ps
+    testing::expect_near [dict get $figures uncal_ps] 40.0 0.05 uncal_ps
 }
 
 proc calibrate_tests::test_worst_edge_first_or_last {} {

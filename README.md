@@ -129,7 +129,7 @@ provide the following.
 | Controller | CLK from CLK_CTRL, LATE and EARLY from the macro, codes and BPD_EN back to it |
 
 Hold RST_N low while the supplies and IBIAS come up, and release it once they
-have settled (the benches release it 155 ns after a 50 ns ramp). During reset
+have settled (the benches release it 200 ns after a 50 ns ramp, and at ss_cold the delay lines switch on every cycle only from about 155 ns after the ramp). During reset
 the detector is enabled, CLK_CTRL runs and the codes load 16 at the first
 CLK_CTRL rising edge. After release the search takes at most 38 reference
 cycles. It ends with LOCKED high and CLK_CTRL stopped, or with RANGE_FLAG or

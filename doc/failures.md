@@ -332,12 +332,8 @@ every calibrate run, but at ss_cold the first held edge came 0.7 ps later
 (residual 14.0 ps against 13.4 ps, calibrate bench, extracted core), because
 the fine lines' bias copies are still settling 60 ns earlier. At tt the
 residual moved by 0.05 ps.
-Fix: release stays 155 ns after the supply ramp ends, and the ramp takes
-50 ns in place of 100 ns, which saves 50 ns of every channel run with the
-bias lines given their full settling time. The calibrate bench then reads
-6.64 and 13.40 ps at tt and ss_cold (extracted core), at the same codes, and
-locks one cycle sooner only because release now falls at another point of
-the reference cycle.
+Fix: release stays at 255 ns, 200 ns after a supply ramp that now takes
+50 ns in place of 100 ns (see the next note for why the margin stays).
 
 ## Hold bench counted nine cycles after the bias step
 Cause: the post script took the REF edges from the bias step to half a period
@@ -415,3 +411,15 @@ and 5, but by 22 ps per um and more in attempts 7 and 8, and attempt 6 was
 set from a faster stage-timing deck instead of the bench, so it missed zero
 by 5 ps. The cause of the changing slope was not found.
 Fix: XRFB is trimmed from bench runs of the nominal sample.
+
+## Delay lines still off at reset release at ss_cold
+Cause: after the supply ramp the bias lines start slowly, and the coarse
+path with steering windows switches on every cycle only from about 155 ns
+after the ramp at ss_cold (95 ns at tt and ff_hot). With release moved to
+155 ns after a 50 ns ramp the lines came up just at release, and the
+uncalibrated skew, read on the last REF edge before release, took an edge of
+a line that had missed cycles: -106.4 ps where the settled paths read
++150.7 ps (calibrate bench, ss_cold, extracted core). The lock itself was
+not disturbed, since the first two decisions after release are ignored.
+Fix: release is 200 ns after the ramp, and uncal_ps is read on the first REF
+edge after release, while the codes are still at 16.
