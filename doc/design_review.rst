@@ -170,14 +170,14 @@ crossed corners.
      - Detector offset -28.1 ps at ss_cold with the real edges.
      - serious
      - Comparators on VDD, each against half of its own input's rail.
-       Fixed for the systematic offset (3.9, 10.7 and 4.3 ps at tt, ss_cold and ff_hot as drawn). The 30-sample
-       spread as drawn is -12.1 to +19.0 ps after three recorded attempts against 15 ps and stays open.
+       Fixed for the systematic offset (row bpd_offset at every corner,
+       README results table). The 30-sample spread stays open (B1).
      - rows bpd_offset, bpd_offset_tt and bpd_offset_mismatch; residual rows
        on the extracted core.
    * - F3
      - At ss, 1.62 V and 85 C the detector offset was -33.9 ps.
      - serious
-     - As F2. Fixed: 1.4 ps at ss_hot_low (extracted detector), and the
+     - As F2. Fixed: 1.4 ps at ss_hot_low with the earlier detector, and the
        channel locks there with a residual of 1.6 ps.
      - crossed-corner table; calibrate at ss_hot_low.
    * - F4
@@ -205,22 +205,26 @@ crossed corners.
        4 to 16 ps after lock.
      - serious
      - Tails stay on, loads switch off, and two gates balance the input
-       load. Fixed: REF moves by 0.81 ps at most at the three corners and by
-       0.95 ps at most at the crossings (extracted detector).
+       load. Fixed: REF moves by less than 1 ps at the three corners
+       (README results table) and by 0.32 ps at most at the crossings
+       (extracted detector, crossed-corner table).
      - rows bpd_ref_shift and bpd_fb_shift.
    * - F7
      - An offset of 10 ps plus a 4.4 ps step and 2 ps of wiring exceeds the
        15 ps typical row.
      - minor
-     - Offset 2.0 ps at tt as drawn. Fixed.
+     - The offset at tt is held to 8 ps by row bpd_offset_tt (README results
+       table). Fixed.
      - rows residual_tt and bpd_offset_tt.
    * - F8
      - At ss, 1.62 V and 85 C the earlier range was 326 ps against a planted
        skew of 154 ps.
      - serious
      - Offset of 80 units and a coarse step near 33 ps at every corner.
-       Fixed: the earlier range at ss_hot_low is 380 ps against the planted
-       skew plus 3 sigma of path mismatch plus one step, 105 + 142 + 31 = 278 ps.
+       Fixed: with the coarse path that gives back the replica's current,
+       the earlier range is 335 ps at ss_hot_low and 310 ps at ff_hot_low,
+       against the planted skew plus 3 sigma of path mismatch plus one
+       step, 100 + 154 + 29 = 283 ps and 87 + 154 + 28 = 269 ps.
      - range bench at the crossings, crossed-corner table.
    * - F9
      - The fine step reached 4.81 ps at sf, 1.8 V, 27 C on the schematic.
@@ -234,3 +238,125 @@ crossed corners.
      - It runs the nominal sample at typical only, and ``make
        calibrate_mismatch`` runs the samples. Fixed.
      - the README's two commands on a fresh clone.
+
+Review of the built channel
+---------------------------
+
+The built channel was read block by block, and calibrate, range and bpd were
+run at tt and ss_cold, with one CI run timed in a clean clone. The findings
+below came out of that review. Figures without a named run are from the CI
+run in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - bpd_offset_mismatch stood as out of reach on three attempts, one of
+       which ran no samples, and no attempt re-centred the decision point
+       (+3.9 ps at tt, +10.7 ps at ss_cold).
+     - serious
+     - The decision point is re-centred with the FB divider against the new
+       replica: within 5.3 ps at the three corners and 12.4 ps at every
+       crossing. Five more attempts, each with 30 samples at tt on the
+       extracted detector, gave sigma 6.2 to 7.4 ps. Offsetting each gate in
+       turn puts about 6 ps of expected sigma on the input pairs and the
+       second and third stages at the detector's present current and
+       wiring. Still open: -22.4 to +19.8 ps against 15 ps, listed as out of
+       reach on attempts 4, 5 and 8.
+     - row bpd_offset_mismatch; rows bpd_offset and bpd_offset_tt; the
+       crossed-corner table; the attempt records. residual_rms reads
+       67.6 ps2 against 64.
+   * - B2
+     - The drift row took the larger move from the model's locked skew (half
+       the span at tt), and the replica's li resistor moved REF early when
+       hot (nominal_skew 51.2 ps at ff_hot_rc_high).
+     - serious
+     - drift_ps is the held skew at 85 C less that at 0 C from one model
+       run. The replica's later stages and net are scaled to 1/6, with
+       1.2 kohm of met1. Fixed: drift 10.0, 15.8 and 10.5 ps at tt, ss_cold
+       and ff_hot; nominal_skew within 16.6 ps at the three corners.
+     - model bench (row drift), range bench (row nominal_skew) at every
+       corner and crossing, paths bench at 0 and 85 C (design notes,
+       section Replica net).
+   * - B3
+     - After lock the skew follows the tile supply and IBIAS, and no bench
+       or datasheet figure showed by how much.
+     - serious
+     - The hold bench locks, droops VDD_DRV and VDD_FB by 50 mV, then steps
+       IBIAS by 10 % and prints both sensitivities with an edge count. The
+       datasheet gives them with the supply and bias stability that keeps
+       the residual rows. A one-shot calibration cannot follow either, so
+       the fix in the circuit is background tracking, the next work.
+     - ``make hold`` at tt, ss_cold and ff_hot (outside CI), in the design
+       notes, section Skew after lock.
+   * - B4
+     - One CI run took 172 CPU minutes, over the 120 that leave room for the
+       next benches on two cores.
+     - serious
+     - .ci/run prints its CPU time and the run minutes of each bench. The
+       sweep runs inside the model bench on its tables, the detector, paths
+       and fine runs are shorter, and the supply ramps in 50 ns. Still
+       open: 131 CPU minutes, listed.
+     - the CPU line of .ci/run; run minutes by bench in the README.
+   * - B5
+     - calibrate's post script read a cut waveform as a failed lock and
+       exited 0.
+     - minor
+     - Every deck writes its run's end, and every post script and table
+       reader fails on a waveform that stops short of it. Fixed.
+     - tests with cut waveforms for calibrate, range, fine,
+       reset_after_lock, hold and the model's table runs.
+   * - B6
+     - The README gave no pins, supplies, bias or reset sequence, a missing
+       PDK_ROOT gave an obscure error, benches printed nothing for minutes,
+       and some figures differed between documents.
+     - minor
+     - An integration section, a PDK_ROOT check before anything uses the
+       kit, a line from every bench target, and figures given by the README
+       and the datasheet from one CI run, which the other documents point
+       to. Fixed.
+     - the README's two commands on a fresh clone.
+   * - B7
+     - The coarse DAC's 15 to 16 carry had no mismatch run at ff_hot, where
+       its margin is smallest.
+     - minor
+     - Range bench at ff_hot over eight samples: fine_half_to_coarse 1.087
+       at least (sample 5, largest coarse step 40.0 ps). Met, with 9 % to
+       spare.
+     - ``make carry_mismatch`` (outside CI), in the design notes.
+
+Review of the revised plan
+--------------------------
+
+The revised plan for tracking, code override and several tiles was read
+against the built channel and the kit's Liberty, resistor models and Magic's
+capacitance table. T2 bears on the replica and is closed here. T1, T3 and T4
+belong to background tracking and T5 to the two-tile work, and each will be
+covered with the part it guards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T2
+     - 3.2 kohm of metal is millimetres of wire with several times the
+       scaled net's capacitance, so a metal replica means a 1/6 scale and
+       about 14 uA more, which tracking would push past 100 uA.
+     - serious
+     - Replica at 1/6 with a met1 net (13.5 uA more), and 7 uA given back in
+       the coarse lines' steering windows and the head line's own
+       reference. Fixed: supply_current 85.1 uA at tt, leaving 15 uA for
+       the detector's duty and the controller's clock while tracking.
+     - supply_current row; drift and nominal_skew rows; design notes,
+       section Supply current.
