@@ -10,7 +10,7 @@ current.
 
     CLK_IN -> clock_input -+-> coarse_dac/coarse_line -> fine_line -> tile_driver -> CLK_TILE ~~tile net~~> CLK_FB -+
                            |                                                                                     bpd -> LATE/EARLY -> deskew_ctrl
-                           +-> coarse_dac/coarse_line -> fine_line -> replica_driver (1/16 load) -> REF --------------+          |
+                           +-> coarse_dac/coarse_line -> fine_line -> replica_driver (1/6 load) -> REF ---------------+          |
                            |      (codes tied to 16)       (16)                                                                   |
                            |   both coarse DACs share one PMOS reference (bias)                                                   |
                            +-> CLK_CTRL (inverted, gated by BPD_EN) ----------------------------------------> controller clock  |

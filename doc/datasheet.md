@@ -18,7 +18,7 @@ back to CLK_FB, and supplies the bias current and the reset.
 
     CLK_IN -> clock_input -+-> coarse line (COARSE) -> fine line (FINE) -> tile_driver -> CLK_TILE ~~ tile net ~~> CLK_FB -+
                            |                                                                                            |
-                           +-> coarse line (16) ----> fine line (16) ----> replica_driver, 1/16 net -> REF -----------> bpd -> LATE, EARLY
+                           +-> coarse line (16) ----> fine line (16) ----> replica_driver, 1/6 net -> REF ------------> bpd -> LATE, EARLY
                            |                                                                                            |
                            +-> CLK_CTRL, stopped with BPD_EN ----------------> deskew_ctrl <---------------------------+
                                                                                    |
@@ -30,7 +30,9 @@ paths alike. The fine line is two inverters loaded by binary-weighted
 varactors, starved from a fixed copy of IBIAS so that its step follows the
 coarse step over corners. The tile driver is four tapered inverters on their
 own supply (VDD_DRV). The replica driver copies the tile driver's first stage
-at full size and the rest at 1/16, into a 1/16 copy of the nominal tile net.
+at full size and the rest at 1/6, into a 1/6 copy of the nominal tile net
+whose resistor is met1, so that REF follows the tile net's metal over
+temperature and the passives corners.
 
 A positive skew means that CLK_FB is late against REF. A larger code gives a
 longer delay on both lines.
