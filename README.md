@@ -28,46 +28,47 @@ corners.
 ## Results
 
 The table is taken from one run of `.ci/run` on a clean clone of commit
-acab2f6 (`signoff run` on signoff/bpd.toml, signoff/deskew.toml and
-signoff/fine_line.toml). In the channel's benches bpd and fine_line are the
-extracted netlists of their drawn layouts, and every other block is its
-schematic with estimated wire loads. That is the view named "extracted core"
-below. Each drawn block's own configuration passes its DRC, LVS and
-extraction (SIGNOFF PASS for bpd and fine_line). The channel's verdict is
-SIGNOFF OPEN: the one row that fails, bpd_offset_mismatch, is in
-signoff/pending with three recorded attempts. The model's rows compare the
-model, with tables from block runs of the extracted core at the same corner,
-against the transistors.
+242cf2e with an empty HOME (`signoff run` on signoff/bpd.toml,
+signoff/deskew.toml and signoff/fine_line.toml). In the channel's benches bpd
+and fine_line are the extracted netlists of their drawn layouts, and every
+other block is its schematic with estimated wire loads. That is the view named
+"extracted core" below (signoff's own table calls it "schematic", because some
+blocks are not drawn yet). Each drawn block's own configuration passes its
+DRC, LVS and extraction (SIGNOFF PASS for bpd and fine_line). The channel's
+verdict is SIGNOFF OPEN: the one row that fails, bpd_offset_mismatch, is in
+signoff/pending as out of reach on three recorded attempts. The model's rows
+compare the model, with tables from block runs of the extracted core at the
+same corner, against the transistors.
 
 | Row | Bench, figure | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|---|
 | function_tt | calibrate, locked | 1 | 1 | | | extracted core | met |
 | function | calibrate, locked | 1 | 1 | 1 | 1 | extracted core | met |
-| residual_tt | calibrate, residual_ps | 15 ps max | 6.7 | | | extracted core | met |
-| residual | calibrate, residual_ps | 30 ps max | 6.7 | 13.4 | 7.2 | extracted core | met |
-| residual_mismatch | calibrate, residual_ps, 8 samples at tt | 30 ps max | 2.0 to 19.6 | | | extracted core | met |
-| lock_cycles | calibrate, lock_cycles | 100 max | 16 | 15 | 14 | extracted core | met |
-| supply_current | calibrate, idd_locked_ua | 100 uA max | 78.8 | | | extracted core | met |
-| range_earlier | range, earlier_ps | 300 ps min | 408.4 | 409.2 | 401.4 | extracted core | met |
-| range_later | range, later_ps | 300 ps min | 499.0 | 507.0 | 481.4 | extracted core | met |
-| fine_overlap | range, fine_to_coarse | 1 min | 3.62 | 3.69 | 3.30 | extracted core | met |
-| fine_step | fine, max_step_ps | 5 ps max | 3.92 | 4.16 | 3.47 | extracted fine_line | met |
-| fine_monotonic | fine, min_step_ps | 0 ps min | 3.64 | 3.80 | 3.26 | extracted fine_line | met |
-| fine_half_to_coarse | range, fine_half_to_coarse | 1 min | 1.61 | 1.68 | 1.36 | extracted core | met (project row) |
-| nominal_skew | range, nominal_skew_ps | -30 to 30 ps | 3.9 | 6.3 | 11.3 | extracted core | met (project row) |
+| residual_tt | calibrate, residual_ps | 15 ps max | 0.16 | | | extracted core | met |
+| residual | calibrate, residual_ps | 30 ps max | 0.16 | 5.04 | 1.53 | extracted core | met |
+| residual_mismatch | calibrate, residual_ps, 8 samples at tt | 30 ps max | 2.2 to 14.1 | | | extracted core | met |
+| lock_cycles | calibrate, lock_cycles | 100 max | 18 | 17 | 15 | extracted core | met |
+| supply_current | calibrate, idd_locked_ua | 100 uA max | 85.1 | | | extracted core | met |
+| range_earlier | range, earlier_ps | 300 ps min | 359.4 | 358.1 | 355.2 | extracted core | met |
+| range_later | range, later_ps | 300 ps min | 428.2 | 432.8 | 414.3 | extracted core | met |
+| fine_overlap | range, fine_to_coarse | 1 min | 3.83 | 4.07 | 3.36 | extracted core | met |
+| fine_step | fine, max_step_ps | 5 ps max | 4.01 | 4.24 | 3.47 | extracted fine_line | met |
+| fine_monotonic | fine, min_step_ps | 0 ps min | 3.62 | 3.83 | 3.31 | extracted fine_line | met |
+| fine_half_to_coarse | range, fine_half_to_coarse | 1 min | 1.72 | 1.87 | 1.42 | extracted core | met (project row) |
+| nominal_skew | range, nominal_skew_ps | -30 to 30 ps | 4.9 | 16.6 | -1.4 | extracted core | met (project row) |
 | function_early | calibrate_early, locked | 1 | | | 1 | extracted core | met (project row) |
-| bpd_offset | bpd, offset_ps | -15 to 15 ps | 3.9 | 10.7 | 4.3 | extracted bpd | met (project row) |
-| bpd_offset_tt | bpd, offset_ps | -8 to 8 ps | 3.9 | | | extracted bpd | met (project row) |
-| bpd_offset_mismatch | bpd, offset_ps, 3 sigma about the mean of 30 samples at tt | -15 to 15 ps | -12.1 to 19.0 | | | extracted bpd | not met, pending after three attempts |
-| bpd_ref_shift | bpd, ref_shift_ps | -1 to 1 ps | -0.64 | -0.81 | -0.50 | extracted bpd | met (project row) |
-| bpd_fb_shift | bpd, fb_shift_ps | -1 to 1 ps | -0.03 | -0.05 | -0.02 | extracted bpd | met (project row) |
-| path_mismatch | paths, path_skew_ps, 3 sigma about the mean of 30 samples at tt | -200 to 200 ps | -127.9 to 157.1 | | | extracted core | met (project row) |
-| residual_rms | calibrate, residual_sq_ps2, mean of 8 samples | 64 ps2 max | 86.1 | | | extracted core | stretch, missed |
-| model_delay | model, delay_error_ps | 10 ps max | 1.40 | 2.75 | 2.51 | model against extracted core | met |
-| drift | model, drift_ps | 40 ps max | 16.7 | 38.8 | 23.4 | model | stretch, met |
-| sweep_failures | sweep, sweep_failures, -600 to +600 ps in 10 ps steps | 0 max | 0 | 0 | 0 | model | met (project row) |
-| model_late_300 | sweep, late_300_locked | 1 | | 1 | | model | met (project row) |
-| model_early_300 | sweep, early_300_locked | 1 | | 1 | | model | met (project row) |
+| bpd_offset | bpd, offset_ps | -15 to 15 ps | -0.20 | 5.27 | -0.19 | extracted bpd | met (project row) |
+| bpd_offset_tt | bpd, offset_ps | -8 to 8 ps | -0.20 | | | extracted bpd | met (project row) |
+| bpd_offset_mismatch | bpd, offset_ps, 3 sigma about the mean of 30 samples at tt | -15 to 15 ps | -22.4 to 19.8 | | | extracted bpd | not met, out of reach on three attempts |
+| bpd_ref_shift | bpd, ref_shift_ps | -1 to 1 ps | -0.27 | -0.27 | -0.26 | extracted bpd | met (project row) |
+| bpd_fb_shift | bpd, fb_shift_ps | -1 to 1 ps | -0.03 | -0.03 | -0.03 | extracted bpd | met (project row) |
+| path_mismatch | paths, path_skew_ps, 3 sigma about the mean of 30 samples at tt | -200 to 200 ps | -136.6 to 172.0 | | | extracted core | met (project row) |
+| residual_rms | calibrate, residual_sq_ps2, mean of 8 samples | 64 ps2 max | 68.4 | | | extracted core | stretch, missed |
+| model_delay | model, delay_error_ps | 10 ps max | 3.04 | 2.50 | 1.30 | model against extracted core | met |
+| drift | model, drift_ps, skew at 85 C less skew at 0 C | 40 ps max | 10.0 | 15.8 | 10.5 | model | stretch, met |
+| sweep_failures | model, sweep_failures, -600 to +600 ps in 10 ps steps | 0 max | 0 | 0 | 0 | model | met (project row) |
+| model_late_300 | model, late_300_locked | 1 | | 1 | | model | met (project row) |
+| model_early_300 | model, early_300_locked | 1 | | 1 | | model | met (project row) |
 | logic_bench | logic, failures, 8 cases | 0 max | 0 | | | RTL and model | met |
 | logic_reset | logic, unknown_outputs | 0 max | 0 | | | RTL and mapped netlist | met |
 | flow_setup | flow, setup_slack_ns | 0 ns min | 0.197 | | | routed logic, slow and fast Liberty with 5% derate | met |
@@ -77,38 +78,56 @@ against the transistors.
 The four planted faults are caught (signoff's faults group). The fine line's
 bit 3 and bit 4 code lines crossed, in both its schematic and its drawing,
 fail fine_monotonic at every corner. The coarse DAC's bit 3 and bit 4
-steering switches crossed leave the model's tables about 220 ps of earlier
-range at ss_cold, so the 300 ps late tile ends with the range flag
-(model_late_300). The fine counter's up and down enables swapped fail the
-logic bench. These three are in signoff/deskew.toml. One varactor unit of the
-drawn fine line wired to the neighbouring bit's line fails LVS
-(signoff/fine_line.toml).
+steering switches crossed shrink the model's earlier range at ss_cold, so
+the 300 ps late tile ends with the range flag (model_late_300). The fine
+counter's up and down enables swapped fail the logic bench. These three are
+in signoff/deskew.toml. One varactor unit of the drawn fine line wired to the
+neighbouring bit's line fails LVS (signoff/fine_line.toml).
 
-Other figures of the same run: the uncalibrated skew of the planted tile is
-78.0 ps at tt, 140.3 ps at ss_cold and 60.3 ps at ff_hot (calibrate,
-uncal_ps), the supply after lock is 73.6 and 89.3 uA at ss_cold and ff_hot,
-the largest coarse step is 33.8, 34.7 and 33.6 ps (range), the fine range is
-118.3, 125.4 and 105.2 ps (fine), and the detector resolves in 1.11, 2.66 and
-0.86 ns at its smallest tested time difference (bpd, resolve_ps). The early
-tile at ff_hot starts 32.6 ps early and locks at coarse 18, fine 11 with a
-residual of 1.8 ps. The model and the transistors each lock by their own
-search at the same codes (12, 22 at tt, 10, 19 at ss_cold and 13, 21 at
-ff_hot), and the transistors' locked CLK_IN to CLK_FB delay is 3995.7, 4748.9
-and 3613.7 ps (model bench). On the model the locked skew moves by -9.2 and
-+16.7 ps at 0 and 85 C at tt, -1.8 and +38.8 ps at ss_cold and -23.4 and
--0.2 ps at ff_hot. The tables give a planted skew from -498 to +401 ps at tt,
--501 to +406 ps at ss_cold and -494 to +385 ps at ff_hot on the nominal net
-(sweep bench). The 100-sample run of the two paths (`make paths_mismatch`),
-the reset after lock on transistors (`make reset_after_lock`) and the runs at
-crossed corners are in doc/design.md and doc/corners.md.
+Other figures of the same run. The planted tile starts 79.0 ps late at tt,
+150.9 ps at ss_cold and 47.6 ps at ff_hot (calibrate, uncal_ps, on the first
+REF edge after release) and locks at coarse and fine 11, 23, then 8, 19 and
+13, 22. The supply after lock is 78.9 and 96.6 uA at ss_cold and ff_hot. The
+largest coarse step is 31.9, 31.4 and 32.9 ps (range), the fine range is
+118.4, 125.9 and 105.2 ps (fine), and the detector resolves in 1.06, 1.97 and
+0.82 ns at its closest tested time difference (bpd, resolve_ps). The early
+tile at ff_hot starts 45.4 ps early and locks at coarse 19, fine 12 with a
+residual of 3.6 ps (calibrate_early). The model locks at 12, 18 at tt and at
+the transistors' codes at ss_cold and ff_hot, and the transistors' locked
+CLK_IN to CLK_FB delay is 3780.4, 4544.3 and 3415.9 ps (model bench). On the
+model the held skew is -1.3 and +8.8 ps at 0 and 85 C at tt, +5.0 and
++20.8 ps at ss_cold and -8.9 and +1.6 ps at ff_hot. The tables give a planted
+skew from -434 to +348 ps at tt, -443 to +340 ps at ss_cold and -419 to
++348 ps at ff_hot on the nominal net (model bench, sweep). The runs outside
+CI (the hold bench, the reset after lock, the coarse carry over mismatch,
+the 100-sample paths run and the crossed corners) are in the design notes
+and doc/corners.md.
 
-The whole of `.ci/run` took 2872 s of wall time on 8 cores, against the
-30 minutes that CI aims at (an open item in signoff/pending). The longest
-bench is the model bench at ss_cold, 987 s of wall time and 31 CPU minutes in
-its eight ngspice runs, five of them side by side, from its run folders' file
-times. The calibrate run alone took 320 s at tt. These times vary with the
-machine's load from run to run; the figures do not, and an earlier run of
-commit 0321c9a gave the same figures in 3000 s.
+The whole of `.ci/run` took 1466 s of wall time on 8 cores and 137 CPU
+minutes (its own line: user and system time of the script and every child).
+That is within the 150 CPU minutes that CI on two cores allows, and above the
+120 that leave room for the next benches (an open item in signoff/pending).
+The run minutes of each bench, summed over its single-thread ngspice runs
+from their decks' and logs' file times with eight runs side by side, are
+printed by CI:
+
+| Configuration, bench | Runs | Run minutes |
+|---|---|---|
+| deskew, model (tables, transistor lock, 0 and 85 C, sweep) | 24 | 46.1 |
+| deskew, calibrate (three corners, eight samples) | 11 | 37.7 |
+| deskew, range | 3 | 21.1 |
+| deskew, bpd (three corners, 30 samples) | 33 | 13.8 |
+| deskew, paths (30 samples) | 30 | 8.2 |
+| deskew, calibrate_early | 1 | 4.6 |
+| deskew, fine | 3 | 3.1 |
+| deskew, fault coarse_dac_crossed_bits (model at ss_cold) | 8 | 12.0 |
+| deskew, fault fine_swapped_weights (fine) | 3 | 2.9 |
+| fine_line, fine | 3 | 3.3 |
+| bpd, bpd | 3 | 0.7 |
+
+Run minutes are wall time and read a little high against CPU time when all
+cores are busy (154 run minutes against 137 CPU minutes for the whole run,
+which also holds the build, the tests, the logic bench and the flow).
 
 ## Integrating the channel
 

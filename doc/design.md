@@ -298,21 +298,13 @@ the second stage gets a larger swing. The FB divider's lower resistor (XRFB)
 is 0.2 um shorter than the REF one, which puts the nominal decision point at
 zero at tt. Each 0.1 um of XRFB moves it by about 0.8 ps.
 
-| Corner | offset_ps | resolve_ps | ref_shift_ps |
-|---|---|---|---|
-| tt | 0.27 | 1126 | -0.26 |
-| ss_cold | 6.13 | 2501 | -0.27 |
-| ff_hot | 0.12 | 788 | -0.26 |
+The decision point, its resolve time and the REF shift at the three corners
+are in the README's results table, from the CI run. The crossed corners are
+listed with the other blocks' runs.
 
-These come from the bpd bench, nominal sample, extracted bpd, with the
-replica at 1/6 in met1, with the bisection to 0.05 ps that the bench had then.
-It now stops at a 0.4 ps bracket, which moved the offset by under 0.2 ps at tt
-and ss_cold on the earlier detector. The crossed corners are listed with the other
-blocks' runs; the worst is 12.4 ps at ss_cold_rc_low.
-
-The spread over the 30 fixed-seed samples at tt is still too wide: mean
--0.7 ps and sigma 7.0 ps, so mean less 3 sigma is -21.8 ps against -15 ps
-(bpd_offset_mismatch, pending). The kit draws a threshold shift per instance,
+The spread over the 30 fixed-seed samples at tt is still too wide: mean less
+3 sigma is about -22 ps against -15 ps (bpd_offset_mismatch, pending; the
+attempt records give each run). The kit draws a threshold shift per instance,
 in the order of the extracted netlist, so a redrawn layout can deal the same
 seeds to other devices, and the 30-sample sigma of one layout can differ from
 the expected one by a third. We therefore judge a change by the expected
