@@ -65,28 +65,28 @@ layout_png: $(LAYOUTS)
 	for gds in $(LAYOUTS); do \
 		$(PYTHON_EXE) layout/render_png.py $$gds doc/layout_$$(basename $$gds .gds).png || exit 1; done
 
-BENCH_CPU_range := 5
+BENCH_CPU_range := 7
 BENCH_ABOUT_range := tile path stepped through every code, about $(BENCH_CPU_range) CPU minutes
-BENCH_ABOUT_fine := fine line alone through every code, about 2 CPU minutes
-BENCH_ABOUT_bpd := detector bisection with the real edges, about 2 CPU minutes
+BENCH_ABOUT_fine := fine line alone through every code, about a CPU minute
+BENCH_ABOUT_bpd := detector bisection with the real edges, under a CPU minute
 BENCH_ABOUT_paths := tile path against the replica at mid-code, under a CPU minute
 
 # One bench at one corner, nominal sample only, while designing
 calibrate calibrate_early: $(COSIM) $(LAYOUTS)
-	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, about 5 CPU minutes"
+	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, about 4 CPU minutes"
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # Reset after lock at one corner. benches/long.toml holds this bench, so CI
 # does not run it
 .PHONY: reset_after_lock hold carry_mismatch
 reset_after_lock: $(COSIM) $(LAYOUTS)
-	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, 7 to 10 CPU minutes"
+	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, about 5 CPU minutes"
 	$(SIGNOFF) sim benches/long.toml $@ --corner $(CORNER) --samples 0
 
 # Skew after lock under a 50 mV tile supply droop and a 10 % IBIAS step,
 # also kept out of CI by benches/long.toml
 hold: $(COSIM) $(LAYOUTS)
-	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, about 10 CPU minutes"
+	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, about 5 CPU minutes"
 	$(SIGNOFF) sim benches/long.toml $@ --corner $(CORNER) --samples 0
 
 range fine bpd paths: $(LAYOUTS)
@@ -96,7 +96,7 @@ range fine bpd paths: $(LAYOUTS)
 # Model tables from block runs, the model's lock against the transistors',
 # its drift and the planted-skew sweep on the model
 model: $(COSIM) $(LAYOUTS)
-	@echo "$@: tables, model and transistor lock, drift and sweep at $(CORNER), about 10 CPU minutes"
+	@echo "$@: tables, model and transistor lock, drift and sweep at $(CORNER), about 15 CPU minutes"
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0
 
 # Typical tables that the logic bench reads, from a model run at tt
@@ -123,7 +123,7 @@ paths_mismatch: $(LAYOUTS)
 
 # The eight fixed-seed mismatch samples of calibrate at typical, side by side
 calibrate_mismatch: $(COSIM) $(LAYOUTS)
-	@echo "$@: eight mismatch samples at tt, about 40 CPU minutes"
+	@echo "$@: eight mismatch samples at tt, about 30 CPU minutes"
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 8
 
 codes:

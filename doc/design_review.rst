@@ -262,7 +262,7 @@ run in the README's results table.
        (+3.9 ps at tt, +10.7 ps at ss_cold).
      - serious
      - The decision point is re-centred with the FB divider against the new
-       replica: within 5.3 ps at the three corners and 12.4 ps at every
+       replica: within 5.3 ps at the three corners and 11.9 ps at every
        crossing. Five more attempts, each with 30 samples at tt on the
        extracted detector, gave sigma 6.2 to 7.4 ps. Offsetting each gate in
        turn puts about 6 ps of expected sigma on the input pairs and the

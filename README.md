@@ -166,7 +166,7 @@ controller is placed next to the macro and its outputs are wired short.
 
 Two commands set everything up on a fresh machine and run the work:
 
-    make calibrate    # builds the controller and the layouts, runs the calibrate bench at typical (about 5 CPU minutes)
+    make calibrate    # builds the controller and the layouts, runs the calibrate bench at typical (about 4 CPU minutes)
     make test         # the project's own tests (measurement code and controller sequences)
 
 `make CORNER=ss_cold calibrate` picks another corner, and `make range`,

@@ -26,17 +26,20 @@ VDD_DRV is 100 mV below VDD at every crossing, as at the sign-off corners.
 ## Block benches
 
 One run each, nominal sample, extracted fine_line and bpd, schematic for the
-other blocks. The detector rows come from the detector with the input pair at
-L = 0.3 um and the replica at 1/6 in met1 (attempt 5 of its spread row). The
-fine_line rows come from commit 1e52148. The range and paths rows come from
-the met1 replica at 1/6 and the coarse path with steering windows (commit
-8e092cc).
+other blocks. The detector rows come from commit 242cf2e, the design of the
+CI run in the README. The fine_line rows come from commit 1e52148. The range
+and paths rows come from the met1 replica at 1/6 and the coarse path with
+steering windows (commit 8e092cc), before the replica's far capacitor was
+reduced by the redrawn detector's larger input. That trim moves REF about
+4.5 ps earlier, which adds about 4.5 ps to nominal_skew and path_skew; the
+range rows at ss_cold_rc_low and ff_hot_rc_high were run again on 242cf2e and
+are given as the second figure.
 
 | Block | Bench, figure | ss_hot_low | ff_hot_low | ff_cold_high | sf_typ | fs_typ | sf_cold_low | fs_cold_low | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bpd | bpd, offset_ps | -1.5 | -2.5 | 2.7 | 4.0 | -4.1 | 0.9 | -4.3 | 12.4 | -5.6 |
-| bpd | bpd, resolve_ps | 1773 | 1148 | 837 | 1414 | 1048 | 2272 | 1547 | 2512 | 815 |
-| bpd | bpd, ref_shift_ps | -0.32 | -0.32 | -0.23 | -0.27 | -0.24 | -0.25 | -0.19 | -0.18 | -0.24 |
+| bpd | bpd, offset_ps | -2.2 | -3.3 | 2.2 | 3.3 | -4.9 | 0.2 | -4.9 | 11.9 | -6.5 |
+| bpd | bpd, resolve_ps | 1435 | 990 | 733 | 1094 | 915 | 1755 | 1352 | 2170 | 734 |
+| bpd | bpd, ref_shift_ps | -0.32 | -0.33 | -0.23 | -0.27 | -0.24 | -0.25 | -0.19 | -0.18 | -0.26 |
 | fine_line | fine, max_step_ps | 4.35 | 3.44 | 3.82 | 4.17 | 3.70 | 4.26 | 3.78 | 4.16 | 3.47 |
 | fine_line | fine, min_step_ps | 4.07 | 3.23 | 3.66 | 3.83 | 3.51 | 3.93 | 3.53 | 3.80 | 3.26 |
 | coarse_dac, coarse_line | range, earlier_ps | 335 | 310 | 370 | 362 | 356 | 353 | 343 | 358 | 355 |
@@ -68,8 +71,8 @@ with the present detector.
   15 ps of bpd_offset, and 14.9 ps at sf_typ. The channel still locked at
   both, with a residual of 16.8 and 14.1 ps against 30 ps. The present
   detector, with a longer input pair, narrower first-stage loads and its
-  decision point re-centred at tt, is at 12.4 ps at ss_cold_rc_low and within
-  5.6 ps at every other crossing.
+  decision point re-centred at tt, is at 11.9 ps at ss_cold_rc_low and within
+  6.5 ps at every other crossing (commit 242cf2e).
 - Before the replica net was moved to met1 at 1/6, nominal_skew at
   ff_hot_rc_high was 51.2 ps against the 30 ps of its row, because the li
   resistor follows neither the temperature nor the res corner of the tile

@@ -110,54 +110,98 @@ VDD, which makes the tile late. Every corner is run with the 100 mV drop
 ## Electrical characteristics
 
 The figures below come from the last CI run (`signoff run` on a clean clone
-of commit acab2f6), as listed in the Results section of the project's
+of commit 242cf2e), as listed in the Results section of the project's
 overview ("Veelock deskew channel"). The typical column is the tt corner
 (1.8 V, 27 C). Min and max are taken over the corners tt, ss_cold (ss,
-1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). In every bench the detector and the fine line are the extracted
-netlists of their drawn layouts and the other blocks are schematics with
-estimated wire loads ("extracted core").
+1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). In
+every bench the detector and the fine line are the extracted netlists of
+their drawn layouts and the other blocks are schematics with estimated wire
+loads ("extracted core").
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View | Run |
 |---|---|---|---|---|---|---|---|
 | Locks | 1.5 pF net, VDD_DRV 100 mV low, every corner | | yes | | | extracted core | calibrate |
 | Locks, early tile | 0.5 pF net, VDD_DRV at VDD, ff_hot | | yes | | | extracted core | calibrate_early |
-| Skew before calibration | 1.5 pF net, VDD_DRV 100 mV low | 60.3 | 78.0 | 140.3 | ps | extracted core | calibrate, uncal_ps |
-| Residual skew after lock | as above | 6.7 | 6.7 | 13.4 | ps | extracted core | calibrate, residual_ps |
-| Residual skew, 8 mismatch samples | as above, tt | 2.0 | | 19.6 | ps | extracted core | calibrate, 8 samples |
-| Lock time | as above, from reset release | 14 | 16 | 16 | cycles | extracted core | calibrate, lock_cycles |
-| Supply current after lock | VDD, VDD_FB and IBIAS, without the tile driver | 73.6 | 78.8 | 89.3 | uA | extracted core | calibrate, idd_locked_ua |
-| Correction range, earlier | tile path at mid-code less its shortest delay | 401.4 | 408.4 | 409.2 | ps | extracted core | range, earlier_ps |
-| Correction range, later | longest delay less mid-code | 481.4 | 499.0 | 507.0 | ps | extracted core | range, later_ps |
-| Largest coarse step | fine 16 | 33.6 | 33.8 | 34.7 | ps | extracted core | range |
-| Fine range | coarse 16 | 105.2 | 118.3 | 125.4 | ps | extracted fine_line | fine, range_ps |
-| Fine step | adjacent codes, coarse 16 | 3.26 | | 4.16 | ps | extracted fine_line | fine, min_step_ps and max_step_ps |
-| Fine range over largest coarse step | | 3.30 | 3.62 | 3.69 | | extracted core | range, fine_to_coarse |
-| Path skew at mid-code | 1.0 pF net, VDD_DRV at VDD | 3.9 | 3.9 | 11.3 | ps | extracted core | range, nominal_skew_ps |
-| Path mismatch at mid-code, 3 sigma about the mean | 1.0 pF net, tt, 30 samples | -127.9 | | 157.1 | ps | extracted core | paths, path_skew_ps |
-| Detector offset | planted CLK_FB edge | 3.9 | 3.9 | 10.7 | ps | extracted bpd | bpd, offset_ps |
-| Detector offset, 3 sigma about the mean | tt, 30 samples | -12.1 | | 19.0 | ps | extracted bpd | bpd, offset_ps |
-| REF shift when BPD_EN falls | | -0.81 | -0.64 | -0.50 | ps | extracted bpd | bpd, ref_shift_ps |
+| Skew before calibration | 1.5 pF net, VDD_DRV 100 mV low, first REF edge after release | 47.6 | 79.0 | 150.9 | ps | extracted core | calibrate, uncal_ps |
+| Residual skew after lock | as above | 0.16 | 0.16 | 5.04 | ps | extracted core | calibrate, residual_ps |
+| Residual skew, 8 mismatch samples | as above, tt | 2.2 | | 14.1 | ps | extracted core | calibrate, 8 samples |
+| Lock time | as above, from reset release | 15 | 18 | 18 | cycles | extracted core | calibrate, lock_cycles |
+| Supply current after lock | VDD, VDD_FB and IBIAS, without the tile driver | 78.9 | 85.1 | 96.6 | uA | extracted core | calibrate, idd_locked_ua |
+| Correction range, earlier | tile path at mid-code less its shortest delay | 355.2 | 359.4 | 359.4 | ps | extracted core | range, earlier_ps |
+| Correction range, later | longest delay less mid-code | 414.3 | 428.2 | 432.8 | ps | extracted core | range, later_ps |
+| Largest coarse step | fine 16 | 31.4 | 31.9 | 32.9 | ps | extracted core | range |
+| Fine range | coarse 16 | 105.2 | 118.4 | 125.9 | ps | extracted fine_line | fine, range_ps |
+| Fine step | adjacent codes, coarse 16 | 3.31 | | 4.24 | ps | extracted fine_line | fine, min_step_ps and max_step_ps |
+| Fine range over largest coarse step | | 3.36 | 3.83 | 4.07 | | extracted core | range, fine_to_coarse |
+| Path skew at mid-code | 1.0 pF net, VDD_DRV at VDD | -1.4 | 4.9 | 16.6 | ps | extracted core | range, nominal_skew_ps |
+| Path mismatch at mid-code, 3 sigma about the mean | 1.0 pF net, tt, 30 samples | -136.6 | | 172.0 | ps | extracted core | paths, path_skew_ps |
+| Detector offset | planted CLK_FB edge | -0.20 | -0.20 | 5.27 | ps | extracted bpd | bpd, offset_ps |
+| Detector offset, 3 sigma about the mean | tt, 30 samples | -22.4 | | 19.8 | ps | extracted bpd | bpd, offset_ps |
+| REF shift when BPD_EN falls | | -0.27 | -0.27 | -0.26 | ps | extracted bpd | bpd, ref_shift_ps |
+| Skew drift from 0 to 85 C at the locked codes | planted tile | 10.0 | 10.0 | 15.8 | ps | model | model, drift_ps |
 
-The lock time in ns is the cycle count times 20 ns, so about 320 ns at tt.
+The lock time in ns is the cycle count times 20 ns, so about 360 ns at tt.
 A coarse step of the search can freeze up to a third of a code late while
 the VSN line settles, and the fine search covers it. Note that the detector
-offset over mismatch (19.0 ps at mean plus 3 sigma) is outside the 15 ps the
-specification asks for, and the item is still open.
+offset over mismatch (-22.4 ps at mean less 3 sigma) is outside the 15 ps the
+specification asks for, and the item is still open. The residual over the
+eight mismatch samples still meets its 30 ps row.
 
 Supply current after lock at each corner:
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VDD, VDD_FB and IBIAS after lock (uA) | 78.8 | 73.6 | 89.3 |
+| VDD, VDD_FB and IBIAS after lock (uA) | 85.1 | 78.9 | 96.6 |
 
 The tile driver's current is not included, since it is set by the tile net.
-The detector draws about 2.4 mA while it is enabled, which is only during
-reset and the search (Design of the deskew channel, section Detector).
+While it is enabled, which is only during reset and the search, the detector
+draws 1.4 to 2.5 mA from VDD and 0.17 mA from VDD_FB (Design of the deskew
+channel, section Detector).
 
 The channel was verified with the tile net at 200 ohm nominal and 0.5 pF
 (calibrate_early, ff_hot only, VDD_DRV at VDD), 1.0 pF (range, fine, paths,
 every corner) and 1.5 pF (calibrate, every corner, VDD_DRV and VDD_FB 100 mV
 low). Other loads have not been simulated.
+
+## After lock
+
+After lock the codes are held and the detector is off, so the skew follows
+what the loop no longer sees. The hold bench locks the planted late tile,
+droops VDD_DRV and VDD_FB by 50 mV and then steps IBIAS by 10 %. The model
+bench gives the drift from 0 to 85 C at the locked codes. A positive figure
+means the tile clock moves late.
+
+| Parameter | tt | ss_cold | ff_hot | Unit | View | Run |
+|---|---|---|---|---|---|---|
+| Residual at lock | 0.16 | 5.04 | 1.53 | ps | extracted core | hold |
+| Skew change per mV of tile supply droop | 0.184 | 0.574 | 0.066 | ps/mV | extracted core | hold, droop_ps_per_mv |
+| Skew change per percent of IBIAS | 0.61 | 1.17 | 0.34 | ps/% | extracted core | hold, bias_ps_per_percent |
+| Skew at 85 C less skew at 0 C | 10.0 | 15.8 | 10.5 | ps | model | model, drift_ps |
+| Lost, extra or runt CLK_FB edges in 34 cycles | 0 | 0 | 0 | | extracted core | hold |
+
+The hold figures come from `make hold` at each corner on commit 242cf2e and
+the drift from the CI run of the same commit. IBIAS moves both paths through
+the shared DACs and the fine lines' bias, and only their difference at the
+locked codes shows, so the figure depends on those codes.
+
+For the residual to stay within its row (15 ps at tt, 30 ps elsewhere), the
+chip must hold the tile supply, IBIAS and temperature near their values at
+calibration. The slow corner sets the limits. There the row leaves 25 ps,
+and a 44 mV droop or a 21 % change of IBIAS alone uses it up. We therefore
+ask for:
+
+| Condition after lock, against its value at calibration | Limit | Skew at ss_cold | Skew at tt |
+|---|---|---|---|
+| Tile supply (VDD_DRV and VDD_FB) | within 20 mV | 11.5 ps | 3.7 ps |
+| IBIAS | within 5 % | 5.8 ps | 3.1 ps |
+| Temperature | within 40 C | 7.5 ps | 4.7 ps |
+| Sum with the residual at lock | | 29.8 ps | 11.6 ps |
+
+The temperature line takes the 0 to 85 C drift as linear in temperature,
+which is an estimate and was not simulated at 40 C steps. Where the chip
+cannot keep these, it must recalibrate with RST_N, which puts the
+uncalibrated skew on the tile for the search (up to 151 ps at ss_cold, about
+18 cycles).
 
 ## Controller
 

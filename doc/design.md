@@ -381,7 +381,7 @@ edge, every further whole edge as an extra one, and reset_edge_errors is the
 sum of missing, extra and runt edges. A runt in place of an edge therefore
 counts twice.
 
-The bench is kept out of CI, because one run takes 7 to 10 CPU minutes. Its
+The bench is kept out of CI, because one run takes about 5 CPU minutes. Its
 entry is in benches/long.toml, which includes signoff/deskew.toml, and
 `make reset_after_lock CORNER=ss_cold` runs it at one corner on the nominal
 sample.
@@ -390,35 +390,65 @@ sample.
 |---|---|---|---|
 | Reset asserted after the CLK_IN rising edge (ns) | 3.00 | 3.00 | 3.00 |
 | RST_N low (ns) | 40.0 | 40.0 | 40.0 |
-| Codes before the reset (coarse, fine) | 12, 22 | 10, 19 | 13, 21 |
-| Codes loaded under reset, after the CLK_IN rising edge (ns) | 16, 16 at 10.29 | 16, 16 at 10.41 | 16, 16 at 10.22 |
-| REF edges counted, reset to fourth held cycle after relock | 22 | 21 | 20 |
-| Whole CLK_FB edges | 22 | 21 | 20 |
+| Codes before the reset (coarse, fine) | 11, 23 | 8, 19 | 13, 22 |
+| Codes loaded under reset, after the CLK_IN rising edge (ns) | 16, 16 at 10.29 | 16, 16 at 10.42 | 16, 16 at 10.23 |
+| REF edges counted, reset to fourth held cycle after relock | 24 | 23 | 21 |
+| Whole CLK_FB edges | 24 | 23 | 21 |
 | Missing, extra, runt edges | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| Largest skew in the window (ps) | 78.0 | 140.4 | 66.9 |
-| Lock cycles from power-up | 16 | 15 | 14 |
-| Relock cycles after release | 15 | 14 | 13 |
-| Residual before the reset (ps) | 6.7 | 13.4 | 7.2 |
-| Residual after the relock (ps) | 6.7 | 13.3 | 7.1 |
-| Codes after the relock (coarse, fine) | 12, 22 | 10, 19 | 13, 21 |
+| Largest skew in the window (ps) | 79.0 | 150.6 | 53.2 |
+| Lock cycles from power-up | 18 | 17 | 15 |
+| Relock cycles after release | 17 | 16 | 14 |
+| Residual before the reset (ps) | 0.16 | 5.04 | 1.53 |
+| Residual after the relock (ps) | 0.10 | 4.89 | 1.51 |
+| Codes after the relock (coarse, fine) | 11, 23 | 8, 19 | 13, 22 |
 
-All three runs are the reset_after_lock bench on the nominal sample, with
-extracted fine_line and bpd and schematic netlists for the other blocks.
+All three runs are the reset_after_lock bench on the nominal sample of commit
+242cf2e, with extracted fine_line and bpd and schematic netlists for the other
+blocks, about 5 CPU minutes each. The mismatch samples were not run.
 
-The edges of the cycle that the reset came in were still in the lines when
-RST_N fell: REF crossed VDD/2 1.0, 1.7 and 0.6 ns later (tt, ss_cold, ff_hot).
-Their CLK_FB edge left with the locked codes and came 6.0, 12.7 and 5.7 ps
-after REF, as in the held cycles before. The codes loaded 0.26, 0.35 and
-0.20 ns after CLK_IN fell. The largest skew in the window is the uncalibrated
-skew at mid-code, which the edges after the load carry until the search moves
-the codes.
+The largest skew in the window is the uncalibrated skew at mid-code, which
+the edges after the code load carry until the search moves the codes. The
+channel found the same codes as at power-up. Relock cycles are counted on
+CLK_IN like lock cycles, and they read one less only because this release
+comes at another point of the reference cycle than the power-up release.
 
-The channel found the same codes as at power-up, in as many CLK_CTRL cycles
-(16 at tt, 15 at ss_cold, 14 at ff_hot). Relock cycles are counted on CLK_IN
-like lock cycles, and they read one less only because this release came 7 ns
-before a CLK_CTRL rising edge where the power-up release came 16 ns before
-one, so one CLK_IN edge fewer falls between release and lock. The mismatch
-samples were not run.
+## Skew after lock
+
+Once locked, the codes are held, so the skew moves with whatever the loop no
+longer sees: the tile supply, IBIAS and temperature. The hold bench measures
+the first two on transistors. It locks the planted late tile as the calibrate
+bench does, holds four cycles, ramps VDD_DRV and VDD_FB down by 50 mV over
+200 ns and holds ten cycles, then steps IBIAS up by 10 % in 1 ns and holds ten
+more. It prints the mean skew of the last four cycles of each window against
+the four held cycles, per mV of droop and per percent of IBIAS, and counts
+every CLK_FB edge against REF from the lock to the end with the rules of the
+reset-after-lock bench. CLK_FB is judged at half of the instantaneous
+VDD_DRV.
+
+| Figure (hold bench) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Residual at lock (ps) | 0.16 | 5.04 | 1.53 |
+| Skew after the 50 mV droop (ps) | 9.30 | 33.63 | 4.83 |
+| Skew per mV of droop (ps/mV) | 0.184 | 0.574 | 0.066 |
+| Skew after the IBIAS step (ps) | 15.42 | 45.32 | 8.23 |
+| Skew per percent of IBIAS (ps/%) | 0.61 | 1.17 | 0.34 |
+| REF edges counted, missing, extra, runt CLK_FB edges | 34, 0, 0, 0 | 34, 0, 0, 0 | 34, 0, 0, 0 |
+
+The runs are the hold bench on the nominal sample of commit 242cf2e
+(extracted fine_line and bpd, schematic netlists for the other blocks, about
+5 CPU minutes each, `make hold CORNER=...`). A positive figure means the tile
+clock moves late, as a drooping tile supply slows the tile driver and a larger
+IBIAS speeds the replica path more than the tile path at these codes. The
+droop figure at ss_cold is three times that at tt, because the tile driver
+there runs from 1.52 V with little overdrive. The 0 to 85 C drift at the
+locked codes comes from the model bench (row drift): 10.0, 15.8 and 10.5 ps
+at tt, ss_cold and ff_hot.
+
+These are facts of a one-shot calibration. At ss_cold the 30 ps residual row
+leaves 25 ps, which a 44 mV droop alone, or 21 % of IBIAS alone, uses up. The
+datasheet turns them into the limits that a chip must keep after lock, and
+background tracking, the next part of the channel, is the answer in the
+circuit.
 
 ## Model
 
