@@ -327,8 +327,8 @@ run in the README's results table.
        its margin is smallest.
      - minor
      - Range bench at ff_hot over eight samples: fine_half_to_coarse 1.087
-       at least (sample 5, largest coarse step 40.0 ps). Met, with 9 % to
-       spare.
+       at least (sample 5, whose largest step, 40.0 ps, is the 23 to 24
+       carry). Met, with 9 % to spare.
      - ``make carry_mismatch`` (outside CI), in the design notes.
 
 Review of the revised plan

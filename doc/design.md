@@ -90,6 +90,28 @@ not run again after the changes.
 |---|---|---|---|---|
 | `make paths_mismatch` (paths bench, tt, extracted fine_line and bpd) | 100 | 7.4 ps | 50.2 ps | sample 24, +122.3 ps |
 
+### Coarse carry over mismatch
+
+The coarse DAC's largest carry, 15 to 16, has the most units switching and so
+the widest spread of its step. Where a step grows past the fine travel from
+mid-code, a fine search that follows a coarse freeze ends at its extreme.
+The margin is smallest at ff_hot, so `make carry_mismatch` runs the range
+bench there over eight fixed-seed samples (row carry_mismatch in
+benches/long.toml, outside CI).
+
+| Sample | nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| largest coarse step (ps) | 32.5 | 34.6 | 34.5 | 36.0 | 36.3 | 40.0 | 34.9 | 34.1 | 33.0 |
+| fine_half_to_coarse | 1.43 | 1.31 | 1.33 | 1.24 | 1.30 | 1.09 | 1.33 | 1.47 | 1.35 |
+
+The run is the range bench at ff_hot on commit 6e37e50, whose tile path is
+that of the CI run in the README (extracted fine_line and bpd, schematic
+coarse path). Every sample keeps fine_half_to_coarse above 1, the worst
+(sample 5) with 9 % to spare. Its largest step is not the 15 to 16 carry
+(23.1 ps) but the 23 to 24 carry (40.1 ps), where bit 3 turns on as bits 0 to
+2 turn off, so every carry of the DAC needs the margin, not only the middle
+one.
+
 ### Settling of the bias lines
 
 Two lines limit how large the matched devices can be. VBP carries every unit
