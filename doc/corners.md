@@ -42,11 +42,11 @@ are given as the second figure.
 | bpd | bpd, ref_shift_ps | -0.32 | -0.33 | -0.23 | -0.27 | -0.24 | -0.25 | -0.19 | -0.18 | -0.26 |
 | fine_line | fine, max_step_ps | 4.35 | 3.44 | 3.82 | 4.17 | 3.70 | 4.26 | 3.78 | 4.16 | 3.47 |
 | fine_line | fine, min_step_ps | 4.07 | 3.23 | 3.66 | 3.83 | 3.51 | 3.93 | 3.53 | 3.80 | 3.26 |
-| coarse_dac, coarse_line | range, earlier_ps | 335 | 310 | 370 | 362 | 356 | 353 | 343 | 358 | 355 |
+| coarse_dac, coarse_line | range, earlier_ps | 335 | 310 | 370 | 362 | 356 | 353 | 343 | 358, 358 | 355, 355 |
 | coarse_dac, coarse_line | range, later_ps | 389 | 363 | 442 | 441 | 421 | 434 | 412 | 433 | 415 |
 | coarse_dac, coarse_line | range, largest_coarse_step_ps | 29.3 | 28.3 | 32.5 | 32.5 | 31.8 | 30.7 | 30.5 | 31.7 | 32.8 |
 | coarse_dac, coarse_line | range, fine_half_to_coarse | 1.95 | 1.64 | 1.68 | 1.83 | 1.62 | 2.01 | 1.73 | 1.85 | 1.41 |
-| coarse_dac, coarse_line | range, nominal_skew_ps | 0.9 | 3.6 | -2.8 | 2.0 | 2.7 | 2.0 | 3.0 | -5.5 | 13.6 |
+| coarse_dac, coarse_line | range, nominal_skew_ps | 0.9 | 3.6 | -2.8 | 2.0 | 2.7 | 2.0 | 3.0 | -5.5, -3.8 | 13.6, 18.4 |
 | both paths | paths, path_skew_ps | 0.8 | 3.5 | -3.1 | 1.9 | 2.6 | 2.2 | 2.6 | -5.6 | 12.9 |
 
 ## Whole channel
@@ -76,8 +76,8 @@ with the present detector.
 - Before the replica net was moved to met1 at 1/6, nominal_skew at
   ff_hot_rc_high was 51.2 ps against the 30 ps of its row, because the li
   resistor follows neither the temperature nor the res corner of the tile
-  net's met3. It is now 13.6 ps there (see "Design of the deskew channel",
-  section "Replica net").
+  net's met3. It is now 18.4 ps there on commit 242cf2e (see "Design of the
+  deskew channel", section "Replica net").
 
 Every other figure holds its row at every crossing. The earlier range is at
 least 310 ps (ff_hot_low), against a planted skew of 86.8 ps there plus

@@ -186,6 +186,13 @@ the other block figures in "Crossed corners".
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | nominal_skew (ps), li at 1/16 | 3.9 | 6.3 | 11.3 | 6.0 | 21.2 | -2.0 | 1.4 | 5.2 | -5.1 | -0.5 | -11.6 | 51.2 |
 | nominal_skew (ps), met1 at 1/6 | 2.4 | 12.4 | -3.0 | 0.9 | 3.6 | -2.8 | 2.0 | 2.7 | 2.0 | 3.0 | -5.5 | 13.6 |
+| nominal_skew (ps), met1 at 1/6, far capacitor trimmed for the redrawn detector | 4.9 | 16.6 | -1.4 | | | | | | | | -3.8 | 18.4 |
+
+The last row is the design of the CI run in the README (its three corners)
+and the range bench at two crossings on the same commit, 242cf2e. The
+redrawn detector loads REF with 10.7 fF, so the far capacitor gives up
+3.8 fF more, and REF comes about 4.5 ps earlier everywhere. The other
+crossings were not run again.
 
 The move over temperature comes from the paths bench, which holds both paths
 at mid-code on the nominal net, run at 0 and 85 C with each corner's process,
