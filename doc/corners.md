@@ -29,11 +29,11 @@ One run each, nominal sample, extracted fine_line and bpd, schematic for the
 other blocks. The detector rows come from commit 242cf2e, the design of the
 CI run in the README. The fine_line rows come from commit 1e52148. The range
 and paths rows come from the met1 replica at 1/6 and the coarse path with
-steering windows (commit 8e092cc), before the replica's far capacitor was
-reduced by the redrawn detector's larger input. That trim moves REF about
-4.5 ps earlier, which adds about 4.5 ps to nominal_skew and path_skew; the
-range rows at ss_cold_rc_low and ff_hot_rc_high were run again on 242cf2e and
-are given as the second figure.
+steering windows (commit 8e092cc), with the earlier detector and before the
+replica's far capacitor was reduced by the redrawn detector's larger input.
+The two together moved nominal_skew by 1.6 to 4.8 ps where it was run again.
+The range rows at ss_cold_rc_low and ff_hot_rc_high were run again on 242cf2e
+and are given as the second figure.
 
 | Block | Bench, figure | ss_hot_low | ff_hot_low | ff_cold_high | sf_typ | fs_typ | sf_cold_low | fs_cold_low | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|

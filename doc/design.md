@@ -190,9 +190,9 @@ the other block figures in "Crossed corners".
 
 The last row is the design of the CI run in the README (its three corners)
 and the range bench at two crossings on the same commit, 242cf2e. The
-redrawn detector loads REF with 10.7 fF, so the far capacitor gives up
-3.8 fF more, and REF comes about 4.5 ps earlier everywhere. The other
-crossings were not run again.
+redrawn detector loads REF with 10.7 fF (small signal at mid-swing), so the
+far capacitor gives up 3.8 fF more. Together they moved nominal_skew by 1.6
+to 4.8 ps from the row above. The other crossings were not run again.
 
 The move over temperature comes from the paths bench, which holds both paths
 at mid-code on the nominal net, run at 0 and 85 C with each corner's process,
