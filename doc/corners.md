@@ -52,18 +52,17 @@ and are given as the second figure.
 ## Whole channel
 
 The calibrate bench was run at the two crossings with the least earlier range
-against their planted skew, with the met1 replica and the steering windows
-(commit 8e092cc), and before that at the two crossings with the largest
-detector offset (li replica at 1/16, final detector). Each is the nominal
-sample with extracted fine_line and bpd. None of these was run again
-with the present detector.
+against their planted skew and at the one with the largest detector offset,
+on commit 242cf2e, the design of the CI run in the README (nominal sample,
+extracted fine_line and bpd, schematic for the other blocks). The earlier
+runs at these crossings, on the li replica and the earlier detector, are in
+the history of this file.
 
-| Crossing | Why | Netlists | locked | residual_ps | uncal_ps | lock_cycles | codes |
+| Crossing | Why | locked | residual_ps | uncal_ps | lock_cycles | codes | idd_locked_ua |
 |---|---|---|---|---|---|---|---|
-| ss_hot_low | least earlier range against the planted skew | 8e092cc | 1 | 3.1 | 100.1 | 15 | 10/19 |
-| ff_hot_low | least earlier range | 8e092cc | 1 | 7.0 | 86.8 | 14 | 11/19 |
-| ss_cold_rc_low | largest detector offset | a6847ee | 1 | 16.8 | 78.3 | 11 | 13/18 |
-| sf_typ | second largest detector offset | a6847ee | 1 | 14.1 | 81.3 | 17 | 12/23 |
+| ss_hot_low | least earlier range against the planted skew | 1 | 2.6 | 103.1 | 18 | 9/21 | 79.5 |
+| ff_hot_low | least earlier range | 1 | 2.3 | 89.7 | 16 | 10/20 | 82.1 |
+| ss_cold_rc_low | largest detector offset (11.9 ps) | 1 | 14.7 | 86.2 | 13 | 12/19 | 77.1 |
 
 ## What failed
 
@@ -72,7 +71,8 @@ with the present detector.
   both, with a residual of 16.8 and 14.1 ps against 30 ps. The present
   detector, with a longer input pair, narrower first-stage loads and its
   decision point re-centred at tt, is at 11.9 ps at ss_cold_rc_low and within
-  6.5 ps at every other crossing (commit 242cf2e).
+  6.5 ps at every other crossing (commit 242cf2e), and the channel locks at
+  ss_cold_rc_low with a residual of 14.7 ps.
 - Before the replica net was moved to met1 at 1/6, nominal_skew at
   ff_hot_rc_high was 51.2 ps against the 30 ps of its row, because the li
   resistor follows neither the temperature nor the res corner of the tile
