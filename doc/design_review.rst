@@ -224,7 +224,7 @@ crossed corners.
        Fixed: with the coarse path that gives back the replica's current,
        the earlier range is 335 ps at ss_hot_low and 310 ps at ff_hot_low,
        against the planted skew plus 3 sigma of path mismatch plus one
-       step, 100 + 154 + 29 = 283 ps and 87 + 154 + 28 = 269 ps.
+       step, 103 + 154 + 29 = 286 ps and 90 + 154 + 28 = 272 ps.
      - range bench at the crossings, crossed-corner table.
    * - F9
      - The fine step reached 4.81 ps at sf, 1.8 V, 27 C on the schematic.

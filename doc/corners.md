@@ -80,8 +80,8 @@ the history of this file.
   deskew channel", section "Replica net").
 
 Every other figure holds its row at every crossing. The earlier range is at
-least 310 ps (ff_hot_low), against a planted skew of 86.8 ps there plus
-3 sigma of path mismatch (154 ps at tt) plus one coarse step (28.3 ps), 269 ps
-in all. At ss_hot_low it is 335 ps against 100.1 + 154 + 29.3 = 284 ps. The
+least 310 ps (ff_hot_low), against a planted skew of 89.7 ps there plus
+3 sigma of path mismatch (154 ps at tt) plus one coarse step (28.3 ps), 272 ps
+in all. At ss_hot_low it is 335 ps against 103.1 + 154 + 29.3 = 286 ps. The
 steering windows took about 10% of the range (353 ps at ff_hot_low before),
 so ff_hot_low is now the crossing with the least margin.
