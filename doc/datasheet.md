@@ -225,7 +225,7 @@ so the codes and BPD_EN should be wired short to the macro.
 ## Curves
 
 The curves are drawn by `make plots` from runs of their own (`signoff sim` on
-the design of commit 44d3739, nominal sample unless stated) and are committed
+the design of commit 242cf2e, nominal sample unless stated) and are committed
 with their generator in doc/plots/. Their figures agree with the CI run's
 wherever both have one.
 
@@ -233,27 +233,27 @@ wherever both have one.
 
 The delay of the tile path from CLK_IN to CLK_FB grows with the coarse code,
 a little faster at the long end because the starving current falls there. At
-fine 16 on the nominal net it runs from 3657 to 4438 ps at tt, 4407 to 5192 ps
-at ss_cold and 3288 to 4056 ps at ff_hot, about 780 ps at every corner, and
-the largest step is 33.6 to 34.7 ps (range bench, schematic coarse path,
+fine 16 on the nominal net it runs from 3496 to 4159 ps at tt, 4270 to 4930 ps
+at ss_cold and 3126 to 3782 ps at ff_hot, about 660 ps at every corner, and
+the largest step is 31.4 to 32.9 ps (range bench, schematic coarse path,
 extracted fine_line and bpd).
 
 ![Fine line delay against fine code](fine_delay.png)
 
 The fine bench drives the fine line alone from the coarse line at 16 and loads
 it with the tile driver, so the curve is the fine line's own delay. It rises
-by 118.3 ps over the 31 steps at tt, 125.4 ps at ss_cold and 105.2 ps at
-ff_hot, with steps between 3.26 and 4.16 ps (fine bench, extracted
+by 118.4 ps over the 31 steps at tt, 125.9 ps at ss_cold and 105.2 ps at
+ff_hot, with steps between 3.31 and 4.24 ps (fine bench, extracted
 fine_line).
 
 ![Skew on each reference cycle of a calibration](calibration_skew.png)
 
-This is a calibration at tt with the planted late tile. The skew is 78.0 ps
-at mid-code before release. After the reset synchronizer and the two ignored
-decisions, the coarse search steps down from 16 to 12. The last coarse step
+This is a calibration at tt with the planted late tile. The skew is 79.0 ps
+at mid-code around release. After the reset synchronizer and the two ignored
+decisions, the coarse search steps down from 16 to 11. The last coarse step
 is still settling when the decision changes sign, so the skew goes on to
--16.8 ps, and the fine search steps up from 16 to 22 to take it back. The
-channel locks 16 cycles after release and holds 6.4 to 6.7 ps (calibrate
+-26.7 ps, and the fine search steps up from 16 to 23 to take it back. The
+channel locks 18 cycles after release and holds within 0.3 ps (calibrate
 bench, tt, schematic coarse path, extracted fine_line and bpd).
 
 ![Path mismatch over 100 samples](path_mismatch.png)
