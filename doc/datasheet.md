@@ -260,11 +260,11 @@ bench, tt, schematic coarse path, extracted fine_line and bpd).
 
 The paths bench holds both paths at mid-code on the nominal net and prints
 the skew of CLK_FB against REF before any calibration. Over 100 fixed-seed
-samples it has a mean of 7.4 ps and a sigma of 50.2 ps, and the samples run
-from -84.4 to +122.3 ps. Three sigma about the mean is -143.2 to +158.0 ps,
+samples it has a mean of 6.1 ps and a sigma of 46.4 ps, and the samples run
+from -102.7 to +150.0 ps. Three sigma about the mean is -133.1 to +145.3 ps,
 which the loop must correct on top of the tile's own skew (paths bench, tt,
 100 samples, schematic coarse path, extracted fine_line and bpd). The CI row
-uses 30 samples and reads -127.9 to 157.1 ps.
+uses 30 samples and reads -136.6 to 172.0 ps.
 
 ## Drawn blocks
 

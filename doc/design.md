@@ -76,19 +76,17 @@ An offset of 80 units keeps the largest coarse step near 33 ps at every corner
 and crossing (range bench, schematic), well below 15 fine steps.
 
 The paths bench holds both paths at mid-code on the nominal net and prints
-their skew. With the steering windows and the 1/6 replica its 30-sample row
-reads 169.5 ps (mean 15.2 ps, sigma 51.4 ps, mean less 3 sigma -139.1 ps; tt,
-extracted fine_line and bpd), where the earlier netlists read 157 ps (sigma
-47.5 ps). The figure carries the sampling spread of 30 samples: the same bench
-with its lines in another order drew other samples and read 186 ps. The
-100-sample run is the better estimate of the spread. It is
-`make paths_mismatch`, and its last result, on the earlier netlists, is in the
-table below (mean less 3 sigma -143.2 ps, mean plus 3 sigma +158.0 ps). It was
-not run again after the changes.
+their skew. Its 30-sample row reads -136.6 to 172.0 ps at three sigma about
+the mean (tt, extracted fine_line and bpd, the CI run in the README), where the
+netlists before the steering windows and the 1/6 replica read 157 ps. The
+figure carries the sampling spread of 30 samples: the same bench with its
+lines in another order drew other samples and read 186 ps. The 100-sample run
+is the better estimate of the spread (`make paths_mismatch`, or the plot run
+of `make plots`, which is the same bench).
 
-| Run | Samples | Mean | Sigma | Worst sample |
-|---|---|---|---|---|
-| `make paths_mismatch` (paths bench, tt, extracted fine_line and bpd) | 100 | 7.4 ps | 50.2 ps | sample 24, +122.3 ps |
+| Run | Samples | Mean | Sigma | Worst sample | 3 sigma about the mean |
+|---|---|---|---|---|---|
+| paths bench, tt, commit 242cf2e, from `make plots` | 100 | 6.1 ps | 46.4 ps | sample 25, +150.0 ps | -133.1 to +145.3 ps |
 
 ### Coarse carry over mismatch
 
