@@ -113,7 +113,7 @@ that covers it now.
        range flag is set, and LOCKED stays low, only if the fine counter
        also ends at an extreme without a sign change.
      - Icarus cases fine_covers_late and fine_covers_early, and the rows
-       model_late_300 and model_early_300 of the sweep bench at ss_cold: both
+       model_late_300 and model_early_300 of the model bench's sweep at ss_cold: both
        tiles lock on the model without a flag (CI run in the README).
    * - S3
      - The model was to be compared at the transistors' codes, so an error

@@ -323,14 +323,15 @@ not modelled.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View | Run |
 |---|---|---|---|---|---|---|---|
-| Locked CLK_IN to CLK_FB delay, model less transistors | planted tile, each side by its own search | 1.40 | 1.40 | 2.75 | ps | model against extracted core | model, delay_error_ps |
-| Skew drift after lock, 0 to 85 C | codes held at lock | 23.2 | 25.9 | 40.6 | ps | model | model, drift_ps |
+| Locked CLK_IN to CLK_FB delay, model less transistors | planted tile, each side by its own search | 1.30 | 3.04 | 3.04 | ps | model against extracted core | model, delay_error_ps |
+| Skew drift after lock, 0 to 85 C | codes held at lock | 10.0 | 10.0 | 15.8 | ps | model | model, drift_ps |
 
-The model and the transistors lock at the same codes at all three corners.
+The figures come from the CI run of commit 242cf2e. The model and the
+transistors lock at the same codes at ss_cold and ff_hot. At tt the model
+locks at 12, 18 and the transistors at 11, 23, which give the same delay
+within 3.0 ps, because one coarse step there is worth about six fine steps.
 The drift is the held skew at 85 C less the held skew at 0 C, with the codes
-that the model locks at for the corner. Its figures are worked out from the
-held skews that the CI run printed (at tt -9.2 and +16.7 ps about the locked
-skew, at ss_cold -1.8 and +38.8 ps, at ff_hot -23.4 and -0.2 ps). It is
-largest at ss_cold, 40.6 ps against the 40 ps that the specification hopes
-for, and the model bench at ss_cold reads 40.7 ps. A chip that warms by tens
-of degrees after lock should calibrate again.
+that the model locks at for the corner, both from the one model run whose
+tables are moved to those temperatures (held skew -1.3 and +8.8 ps at tt,
++5.0 and +20.8 ps at ss_cold, -8.9 and +1.6 ps at ff_hot). The section
+"After lock" turns it into a temperature limit.
