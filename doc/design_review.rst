@@ -280,7 +280,8 @@ run in the README's results table.
      - drift_ps is the held skew at 85 C less that at 0 C from one model
        run. The replica's later stages and net are scaled to 1/6, with
        1.2 kohm of met1. Fixed: drift 10.0, 15.8 and 10.5 ps at tt, ss_cold
-       and ff_hot; nominal_skew within 16.6 ps at the three corners.
+       and ff_hot; nominal_skew within 16.6 ps at the three corners and
+       18.4 ps at ff_hot_rc_high.
      - model bench (row drift), range bench (row nominal_skew) at every
        corner and crossing, paths bench at 0 and 85 C (design notes,
        section Replica net).
@@ -289,7 +290,9 @@ run in the README's results table.
        or datasheet figure showed by how much.
      - serious
      - The hold bench locks, droops VDD_DRV and VDD_FB by 50 mV, then steps
-       IBIAS by 10 % and prints both sensitivities with an edge count. The
+       IBIAS by 10 % and prints both sensitivities with an edge count:
+       0.18, 0.57 and 0.07 ps per mV and 0.61, 1.17 and 0.34 ps per percent
+       at tt, ss_cold and ff_hot, with no lost, extra or runt edge. The
        datasheet gives them with the supply and bias stability that keeps
        the residual rows. A one-shot calibration cannot follow either, so
        the fix in the circuit is background tracking, the next work.
@@ -302,7 +305,7 @@ run in the README's results table.
      - .ci/run prints its CPU time and the run minutes of each bench. The
        sweep runs inside the model bench on its tables, the detector, paths
        and fine runs are shorter, and the supply ramps in 50 ns. Still
-       open: 131 CPU minutes, listed.
+       open: 137 CPU minutes in the CI run of 242cf2e, listed.
      - the CPU line of .ci/run; run minutes by bench in the README.
    * - B5
      - calibrate's post script read a cut waveform as a failed lock and
