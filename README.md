@@ -177,8 +177,9 @@ logic` runs the controller's bench around the model and the reset test, and
 `make flow` runs the controller through the OpenROAD flow. The mismatch runs
 are `make calibrate_mismatch` (eight samples) and `make paths_mismatch` (100
 samples of the two paths at mid-code). `make reset_after_lock` runs a reset
-after lock on transistors and `make hold` the skew after lock under a tile
-supply droop and an IBIAS step, both outside CI. `make layout` draws the two
+after lock on transistors, `make hold` the skew after lock under a tile
+supply droop and an IBIAS step, and `make carry_mismatch` the range bench at
+ff_hot over eight mismatch samples, all outside CI. `make layout` draws the two
 blocks into build/layout, and `make layout_png` renders their pictures in
 doc/. `make plots` draws the datasheet's curves in doc/ from runs of its own
 in build/plots (about an hour on two cores, most of it the 100 samples of
