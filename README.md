@@ -142,19 +142,24 @@ provide the following.
 | VDD | core supply of the lines, bias, replica path and detector, 1.62 to 1.98 V |
 | VDD_DRV | tile clock driver supply, from VDD down to 100 mV below it |
 | VDD_FB | the tile's own supply at the far end of the tile net, because the detector judges CLK_FB at VDD_FB/2 |
-| IBIAS | 2 uA sourced into the pin. Its absolute value is calibrated out, but after lock the skew follows it (the datasheet's sensitivity table gives how much, and so how steady IBIAS must be) |
+| IBIAS | 2 uA sourced into the pin. Its absolute value is calibrated out, but after lock the skew follows it (datasheet, section After lock) |
 | CLK_IN | the 50 MHz reference, 50 % duty |
 | Tile net | from CLK_TILE to the tile's sinks, with its far end wired back to CLK_FB |
 | Controller | CLK from CLK_CTRL, LATE and EARLY from the macro, codes and BPD_EN back to it |
 
 Hold RST_N low while the supplies and IBIAS come up, and release it once they
-have settled (the benches release it 200 ns after a 50 ns ramp, and at ss_cold the delay lines switch on every cycle only from about 155 ns after the ramp). During reset
+have settled. The benches release it 200 ns after a 50 ns ramp, and at
+ss_cold the delay lines switch on every cycle only from about 155 ns after
+the ramp. During reset
 the detector is enabled, CLK_CTRL runs and the codes load 16 at the first
 CLK_CTRL rising edge. After release the search takes at most 38 reference
 cycles. It ends with LOCKED high and CLK_CTRL stopped, or with RANGE_FLAG or
 WATCHDOG_FLAG high when the tile's skew is out of range. A new calibration
 starts with another reset, which can come at any time (the reset_after_lock
-bench holds RST_N low for two reference cycles).
+bench holds RST_N low for two reference cycles). After lock the codes are
+held, so the chip must keep the tile supply within 20 mV, IBIAS within 5 % and
+the temperature within 40 C of their values at calibration, or calibrate
+again (datasheet, section After lock).
 
 The controller samples LATE and EARLY at the rising edge of CLK_CTRL, which
 is the inverted reference, and changes the codes right after it, while the
