@@ -110,7 +110,7 @@ VDD, which makes the tile late. Every corner is run with the 100 mV drop
 ## Electrical characteristics
 
 The figures below come from the last CI run (`signoff run` on a clean clone
-of commit 242cf2e), as listed in the Results section of the project's
+of commit d7bf5b7, whose figures an earlier run of 242cf2e gave too), as listed in the Results section of the project's
 overview ("Veelock deskew channel"). The typical column is the tt corner
 (1.8 V, 27 C). Min and max are taken over the corners tt, ss_cold (ss,
 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). In
@@ -326,7 +326,7 @@ not modelled.
 | Locked CLK_IN to CLK_FB delay, model less transistors | planted tile, each side by its own search | 1.30 | 3.04 | 3.04 | ps | model against extracted core | model, delay_error_ps |
 | Skew drift after lock, 0 to 85 C | codes held at lock | 10.0 | 10.0 | 15.8 | ps | model | model, drift_ps |
 
-The figures come from the CI run of commit 242cf2e. The model and the
+The figures come from the same CI run. The model and the
 transistors lock at the same codes at ss_cold and ff_hot. At tt the model
 locks at 12, 18 and the transistors at 11, 23, which give the same delay
 within 3.0 ps, because one coarse step there is worth about six fine steps.

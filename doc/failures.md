@@ -281,7 +281,7 @@ that CI aims at.
 Fix: the sweep runs inside the model bench on its tables, the detector
 bench's edges come earlier in each transient and its bisection stops at a
 0.4 ps bracket, the paths bench reads the third reference edge, and the fine
-bench steps at 20 ps. The CI run of 242cf2e took 137 CPU minutes, within the
+bench steps at 20 ps. The CI run of d7bf5b7 took 139 CPU minutes, within the
 150 that two cores allow but above the 120 that leave room for the next
 benches, so the item stays in the pending list.
 
