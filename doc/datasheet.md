@@ -179,8 +179,8 @@ means the tile clock moves late.
 | Skew at 85 C less skew at 0 C | 10.0 | 15.8 | 10.5 | ps | model | model, drift_ps |
 | Lost, extra or runt CLK_FB edges in 34 cycles | 0 | 0 | 0 | | extracted core | hold |
 
-The hold figures come from `make hold` at each corner on commit 242cf2e and
-the drift from the CI run of the same commit. IBIAS moves both paths through
+The hold figures come from `make hold` at each corner on the design of commit
+242cf2e and the drift from the CI run above. IBIAS moves both paths through
 the shared DACs and the fine lines' bias, and only their difference at the
 locked codes shows, so the figure depends on those codes.
 
