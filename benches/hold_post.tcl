@@ -6,8 +6,7 @@ source [file join [file dirname [info script]] lib hold.tcl]
 set folder [waves::run_folder hold_post $argv]
 
 if {[catch {
-    set table [waves::read [file join $folder waves.txt]]
-    set finals [waves::read_final [file join $folder final.txt]]
+    lassign [waves::read_run $folder] table finals
     set figures [hold::figures $table $finals]
 } message]} {
     puts stderr "hold_post: $message"

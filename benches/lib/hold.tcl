@@ -19,10 +19,6 @@ proc hold::feedback_edges {table} {
     return [waves::crossings $times $relative 0.0 rise]
 }
 
-proc hold::between {edges start stop} {
-    return [lmap edge $edges {expr {$edge > $start && $edge <= $stop ? $edge : [continue]}}]
-}
-
 proc hold::mean {values} {
     if {[llength $values] == 0} {
         error "hold: no skew to average"
@@ -40,7 +36,7 @@ proc hold::largest {values} {
 
 # Skews of the REF edges in a window, each against its nearest CLK_FB edge
 proc hold::window {reference_edges feedback_edges start stop count} {
-    set edges [hold::between $reference_edges $start $stop]
+    set edges [relock::between $reference_edges $start $stop]
     if {[llength $edges] != $count} {
         error "hold: [llength $edges] REF edges between [format %.4g $start] and [format %.4g $stop] s, expected $count"
     }
@@ -53,12 +49,7 @@ proc hold::figures {table finals} {
     variable biased_cycles
     variable settled_cycles
 
-    set vdd [waves::final_value $finals vdd]
-    set vdd_drv [waves::final_value $finals vdd_drv]
-    if {$vdd <= 0 || $vdd_drv <= 0} {
-        error "hold: supplies of $vdd V and $vdd_drv V at the end of the run"
-    }
-    waves::check_end $table $finals waves.txt
+    lassign [relock::supplies $finals hold] vdd vdd_drv
     set times [waves::column $table time]
     set data_end [lindex $times end]
     set half [expr {$vdd / 2.0}]
@@ -112,7 +103,7 @@ proc hold::figures {table finals} {
     }
 
     # every CLK_FB edge from lock to the end
-    set counted [hold::between $reference_edges $locked_at [expr {$data_end - $period / 2.0}]]
+    set counted [relock::between $reference_edges $locked_at [expr {$data_end - $period / 2.0}]]
     set pulses [relock::pulses $times [waves::column $table fb] $vdd_drv]
     set count [relock::count_edges $counted $pulses $period $data_end]
 

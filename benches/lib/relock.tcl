@@ -201,15 +201,26 @@ proc relock::last_before {edges time} {
     return $result
 }
 
+# Edges in the window (start, stop]
+proc relock::between {edges start stop} {
+    return [lmap edge $edges {expr {$edge > $start && $edge <= $stop ? $edge : [continue]}}]
+}
+
+# VDD and VDD_DRV at the end of a run, both above zero
+proc relock::supplies {finals who} {
+    set vdd [waves::final_value $finals vdd]
+    set vdd_drv [waves::final_value $finals vdd_drv]
+    if {$vdd <= 0 || $vdd_drv <= 0} {
+        error "$who: supplies of $vdd V and $vdd_drv V at the end of the run"
+    }
+    return [list $vdd $vdd_drv]
+}
+
 proc relock::figures {table finals} {
     variable held_cycles
     variable period_tolerance
 
-    set vdd [waves::final_value $finals vdd]
-    set vdd_drv [waves::final_value $finals vdd_drv]
-    if {$vdd <= 0 || $vdd_drv <= 0} {
-        error "relock: supplies of $vdd V and $vdd_drv V at the end of the run"
-    }
+    lassign [relock::supplies $finals relock] vdd vdd_drv
     set half [expr {$vdd / 2.0}]
     set times [waves::column $table time]
     set data_end [lindex $times end]
@@ -265,7 +276,7 @@ proc relock::figures {table finals} {
     } else {
         set window_stop [expr {$data_end - $period / 2.0}]
     }
-    set counted [lmap edge $reference_edges {expr {$edge > $window_start && $edge <= $window_stop ? $edge : [continue]}}]
+    set counted [relock::between $reference_edges $window_start $window_stop]
     if {[llength $counted] < 2} {
         error "relock: fewer than two REF edges after the reset"
     }

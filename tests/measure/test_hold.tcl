@@ -119,11 +119,6 @@ proc hold_tests::test_no_lock {} {
     testing::expect_equal $figures {locked 0} "figures without a lock"
 }
 
-proc hold_tests::test_short_waveform_fails {} {
-    set cut [dict map {name values} [run [skews]] {lrange $values 0 end-400}]
-    testing::expect_error {hold::figures $cut [hold_tests::finals]} "*waves.txt ends at*" "waveform cut short"
-}
-
 proc hold_tests::test_garbled_input_fails {} {
     set table [run [skews]]
     set finals [dict remove [finals] droop_start]

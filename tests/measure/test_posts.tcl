@@ -2,6 +2,7 @@
 
 namespace eval posts_tests {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable scripts {calibrate_post.tcl range_post.tcl fine_post.tcl reset_after_lock_post.tcl hold_post.tcl}
 }
 
 proc posts_tests::run {script folder} {
@@ -10,7 +11,8 @@ proc posts_tests::run {script folder} {
 }
 
 proc posts_tests::test_missing_folder_fails {} {
-    foreach script {calibrate_post.tcl range_post.tcl fine_post.tcl reset_after_lock_post.tcl hold_post.tcl} {
+    variable scripts
+    foreach script $scripts {
         if {![run $script /nonexistent/run]} {
             error "$script passed on a missing run folder"
         }
@@ -20,7 +22,8 @@ proc posts_tests::test_missing_folder_fails {} {
 proc posts_tests::test_garbled_folder_fails {} {
     variable root
     set folder [file join $root tests cases garbled_run]
-    foreach script {calibrate_post.tcl range_post.tcl fine_post.tcl reset_after_lock_post.tcl hold_post.tcl} {
+    variable scripts
+    foreach script $scripts {
         if {![run $script $folder]} {
             error "$script passed on a garbled run folder"
         }
@@ -30,7 +33,8 @@ proc posts_tests::test_garbled_folder_fails {} {
 proc posts_tests::test_short_waveform_fails {} {
     variable root
     set folder [file join $root tests cases short_run]
-    foreach script {calibrate_post.tcl range_post.tcl fine_post.tcl reset_after_lock_post.tcl} {
+    variable scripts
+    foreach script $scripts {
         set status [catch {exec tclsh [file join $root benches $script] $folder 2>@1} output]
         if {!$status} {
             error "$script passed on a waveform cut short"
