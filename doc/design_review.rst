@@ -305,7 +305,8 @@ run in the README's results table.
      - .ci/run prints its CPU time and the run minutes of each bench. The
        sweep runs inside the model bench on its tables, the detector, paths
        and fine runs are shorter, and the supply ramps in 50 ns. Still
-       open: 139 CPU minutes in the CI run of d7bf5b7, listed.
+       open: 124 to 139 CPU minutes in three CI runs of the same
+       circuits, listed.
      - the CPU line of .ci/run; run minutes by bench in the README.
    * - B5
      - calibrate's post script read a cut waveform as a failed lock and

@@ -28,9 +28,10 @@ corners.
 ## Results
 
 The table is taken from one run of `.ci/run` on a clean clone of commit
-d7bf5b7 with an empty HOME (`signoff run` on signoff/bpd.toml,
-signoff/deskew.toml and signoff/fine_line.toml). An earlier run of commit
-242cf2e, whose circuits and benches are the same, gave the same figures. In the channel's benches bpd
+246dd9d with an empty HOME (`signoff run` on signoff/bpd.toml,
+signoff/deskew.toml and signoff/fine_line.toml). Earlier runs of commits
+242cf2e and d7bf5b7, whose circuits and benches are the same, gave the same
+figures. In the channel's benches bpd
 and fine_line are the extracted netlists of their drawn layouts, and every
 other block is its schematic with estimated wire loads. That is the view named
 "extracted core" below (signoff's own table calls it "schematic", because some
@@ -104,30 +105,32 @@ CI (the hold bench, the reset after lock, the coarse carry over mismatch,
 the 100-sample paths run and the crossed corners) are in the design notes
 and doc/corners.md.
 
-The whole of `.ci/run` took 1412 s of wall time on 8 cores and 139 CPU
+The whole of `.ci/run` took 1326 s of wall time on 8 cores and 124 CPU
 minutes (its own line: user and system time of the script and every child).
-That is within the 150 CPU minutes that CI on two cores allows, and above the
-120 that leave room for the next benches (an open item in signoff/pending).
+The two earlier runs of the same circuits printed 137 and 139 CPU minutes, so
+the figure moves by about 10 % with the machine's state. That is within the
+150 CPU minutes that CI on two cores allows, and not reliably within the 120
+that leave room for the next benches (an open item in signoff/pending).
 The run minutes of each bench, summed over its single-thread ngspice runs
 from their decks' and logs' file times with eight runs side by side, are
 printed by CI:
 
 | Configuration, bench | Runs | Run minutes |
 |---|---|---|
-| deskew, model (tables, transistor lock, 0 and 85 C, sweep) | 24 | 47.1 |
-| deskew, calibrate (three corners, eight samples) | 11 | 38.9 |
-| deskew, range | 3 | 21.9 |
-| deskew, bpd (three corners, 30 samples) | 33 | 13.9 |
-| deskew, paths (30 samples) | 30 | 9.1 |
-| deskew, calibrate_early | 1 | 4.9 |
-| deskew, fine | 3 | 3.2 |
-| deskew, fault coarse_dac_crossed_bits (model at ss_cold) | 8 | 11.2 |
-| deskew, fault fine_swapped_weights (fine) | 3 | 3.1 |
-| fine_line, fine | 3 | 2.5 |
-| bpd, bpd | 3 | 1.0 |
+| deskew, model (tables, transistor lock, 0 and 85 C, sweep) | 24 | 40.5 |
+| deskew, calibrate (three corners, eight samples) | 11 | 35.8 |
+| deskew, range | 3 | 16.3 |
+| deskew, bpd (three corners, 30 samples) | 33 | 10.9 |
+| deskew, paths (30 samples) | 30 | 11.9 |
+| deskew, calibrate_early | 1 | 3.7 |
+| deskew, fine | 3 | 2.6 |
+| deskew, fault coarse_dac_crossed_bits (model at ss_cold) | 8 | 11.1 |
+| deskew, fault fine_swapped_weights (fine) | 3 | 3.2 |
+| fine_line, fine | 3 | 2.1 |
+| bpd, bpd | 3 | 0.7 |
 
 Run minutes are wall time and read a little high against CPU time when all
-cores are busy (157 run minutes against 139 CPU minutes for the whole run,
+cores are busy (139 run minutes against 124 CPU minutes for the whole run,
 which also holds the build, the tests, the logic bench and the flow).
 
 ## Integrating the channel

@@ -110,7 +110,7 @@ VDD, which makes the tile late. Every corner is run with the 100 mV drop
 ## Electrical characteristics
 
 The figures below come from the last CI run (`signoff run` on a clean clone
-of commit d7bf5b7, whose figures an earlier run of 242cf2e gave too), as listed in the Results section of the project's
+of commit 246dd9d, whose figures earlier runs of 242cf2e and d7bf5b7 gave too), as listed in the Results section of the project's
 overview ("Veelock deskew channel"). The typical column is the tt corner
 (1.8 V, 27 C). Min and max are taken over the corners tt, ss_cold (ss,
 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). In

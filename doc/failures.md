@@ -281,9 +281,9 @@ that CI aims at.
 Fix: the sweep runs inside the model bench on its tables, the detector
 bench's edges come earlier in each transient and its bisection stops at a
 0.4 ps bracket, the paths bench reads the third reference edge, and the fine
-bench steps at 20 ps. The CI run of d7bf5b7 took 139 CPU minutes, within the
-150 that two cores allow but above the 120 that leave room for the next
-benches, so the item stays in the pending list.
+bench steps at 20 ps. Three CI runs of the final circuits took 124 to 139 CPU
+minutes, within the 150 that two cores allow but not reliably within the 120
+that leave room for the next benches, so the item stays in the pending list.
 
 ## Model bench lost the channel of its calibrate deck
 Cause: the calibrate deck was split so that the reset-after-lock deck shares
