@@ -36,7 +36,7 @@ Xb_en vdig 0 0 vdig vdig bpd_en sky130_fd_sc_hd__buf_1
 
 * channel and nominal tile net
 Xdut vdd 0 vdd_drv vdd_fb ibias clk_in clk_tile clk_fb c4 c3 c2 c1 c0 f4 f3 f2 f1 f0
-+ bpd_en late early clk_ctrl deskew
++ bpd_en bpd_en late early clk_ctrl deskew
 Xnet clk_tile clk_fb 0 tile_net cnet=1p
 
 * logic inputs as loads

@@ -3,7 +3,8 @@
 // buffer, the coarse line at COARSE, the fine line at FINE and the tile
 // driver into a net of TILE_NET_PF, and reaches REF through the replica path
 // held at mid-code. While BPD_EN is high the detector compares CLK_FB with
-// REF and raises LATE or EARLY, and CLK_CTRL runs as the inverted clock.
+// REF and raises LATE or EARLY. While CLK_EN is high CLK_CTRL runs as the
+// inverted clock.
 
 `timescale 1ns/1fs
 
@@ -22,6 +23,7 @@ module deskew_model #(
   input  wire  [4:0] COARSE,
   input  wire  [4:0] FINE,
   input  wire        BPD_EN,
+  input  wire        CLK_EN,
   output logic       LATE,
   output logic       EARLY,
   output logic       CLK_CTRL
@@ -85,13 +87,13 @@ module deskew_model #(
   end
 
   // controller clock
-  // The enable is latched while CLK_IN is high, so BPD_EN can change at any
+  // The enable is latched while CLK_IN is high, so CLK_EN can change at any
   // time without cutting a CLK_CTRL pulse.
   logic enable_latched = 1'b0;
 
   always @*
     if (CLK_IN === 1'b1)
-      enable_latched = BPD_EN;
+      enable_latched = CLK_EN;
 
   always @(CLK_IN or enable_latched) begin
     if (!powered)

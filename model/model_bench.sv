@@ -35,6 +35,12 @@ module model_bench;
   wire [4:0] coarse;
   wire [4:0] fine;
   wire       bpd_en;
+  wire       clk_en;
+  wire       track_limit;
+  logic      track = 1'b0;
+  logic      override = 1'b0;
+  logic [1:0] track_interval = 2'd0;
+  logic [9:0] code_in = 10'd0;
   wire       late;
   wire       early;
   wire       clk_ctrl;
@@ -45,7 +51,7 @@ module model_bench;
   deskew_model #(.TILE_NET_PF(1.0)) channel (
     .VDD(vdd), .VSS(zero), .VDD_DRV(vdd_drv), .VDD_FB(vdd_drv), .IBIAS(ibias),
     .CLK_IN(clk_in), .CLK_TILE(clk_tile), .CLK_FB(clk_fb),
-    .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en),
+    .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en), .CLK_EN(clk_en),
     .LATE(late), .EARLY(early), .CLK_CTRL(clk_ctrl));
 
   deskew_tile_net_model #(.TILE_NET_PF(1.0)) net (
@@ -53,8 +59,10 @@ module model_bench;
 
   deskew_ctrl controller (
     .CLK(clk_ctrl), .RST_N(rst_n), .LATE(late), .EARLY(early),
-    .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en),
-    .LOCKED(locked), .RANGE_FLAG(range_flag), .WATCHDOG_FLAG(watchdog_flag));
+    .TRACK(track), .TRACK_INTERVAL(track_interval), .OVERRIDE(override), .CODE_IN(code_in),
+    .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en), .CLK_EN(clk_en),
+    .LOCKED(locked), .RANGE_FLAG(range_flag), .WATCHDOG_FLAG(watchdog_flag),
+    .TRACK_LIMIT(track_limit));
 
   always @*
     clk_fb = net_far;

@@ -10,12 +10,18 @@ module deskew_ctrl (
   input  logic       RST_N,
   input  logic       LATE,
   input  logic       EARLY,
+  input  logic       TRACK,
+  input  logic [1:0] TRACK_INTERVAL,
+  input  logic       OVERRIDE,
+  input  logic [9:0] CODE_IN,
   output logic [4:0] COARSE,
   output logic [4:0] FINE,
   output logic       BPD_EN,
+  output logic       CLK_EN,
   output logic       LOCKED,
   output logic       RANGE_FLAG,
-  output logic       WATCHDOG_FLAG
+  output logic       WATCHDOG_FLAG,
+  output logic       TRACK_LIMIT
 );
 
   localparam int SYNC_STAGES    = 2;
@@ -149,5 +155,7 @@ module deskew_ctrl (
   end
 
   assign BPD_EN = detector_on || !RST_N;
+  assign CLK_EN = BPD_EN;
+  assign TRACK_LIMIT = 1'b0;
 
 endmodule

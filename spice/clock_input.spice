@@ -1,5 +1,5 @@
 * Clock input buffer, path split and gated controller clock
-.subckt clock_input CLK_IN BPD_EN OUT_TILE OUT_REP CLK_CTRL VDD VSS
+.subckt clock_input CLK_IN CLK_EN OUT_TILE OUT_REP CLK_CTRL VDD VSS
 
 * input inverter
 XMNI CLKB CLK_IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on CLK_IN
@@ -16,8 +16,8 @@ XMND CLKD CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMPD CLKD CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, latch clock only
 
 * enable latch, transparent while CLKB is low
-XMNL1 EN_STORE CLKD BPD_EN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum latch device
-XMPL1 EN_STORE CLKB BPD_EN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum latch device
+XMNL1 EN_STORE CLKD CLK_EN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum latch device
+XMPL1 EN_STORE CLKB CLK_EN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum latch device
 XMNL2 EN_LATB EN_STORE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum latch device
 XMPL2 EN_LATB EN_STORE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum latch device
 XMNL3 EN_LAT EN_LATB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum latch device

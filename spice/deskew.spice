@@ -1,10 +1,10 @@
 * Veelock deskew channel, top level
 .subckt deskew VDD VSS VDD_DRV VDD_FB IBIAS CLK_IN CLK_TILE CLK_FB
 + COARSE4 COARSE3 COARSE2 COARSE1 COARSE0 FINE4 FINE3 FINE2 FINE1 FINE0
-+ BPD_EN LATE EARLY CLK_CTRL
++ BPD_EN CLK_EN LATE EARLY CLK_CTRL
 
 * input, bias
-Xinput CLK_IN BPD_EN path_in_tile path_in_replica CLK_CTRL VDD VSS clock_input
+Xinput CLK_IN CLK_EN path_in_tile path_in_replica CLK_CTRL VDD VSS clock_input
 Xbias IBIAS vbn vbp VDD VSS bias
 
 * tile path

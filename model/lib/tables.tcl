@@ -143,7 +143,7 @@ proc tables::channel_deck {header netlist codes_file stop_time} {
     append deck [string map [list @CNET@ ${planted_cnet_pf}p] {
 * channel and planted tile net
 Xdut vdd 0 vdd_drv vdd_fb ibias clk_in clk_tile clk_fb c4 c3 c2 c1 c0 f4 f3 f2 f1 f0
-+ bpd_en late early clk_ctrl deskew
++ bpd_en bpd_en late early clk_ctrl deskew
 Xnet clk_tile clk_fb 0 tile_net cnet=@CNET@
 
 * logic inputs as loads
