@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
 # Model bench of the deskew channel, run by signoff once a corner: tables from
 # block runs, the planted-skew sweep on the model, the model's lock against
-# the transistors' lock, and the drift from 0 to 85 C
+# the transistors' lock, the drift from 0 to 85 C, and tracking through a
+# supply ramp and a temperature ramp
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib tables.tcl]
 source [file join $here lib sweep.tcl]
+source [file join $here lib tracking.tcl]
 source [file join $here .. benches lib calibrate.tcl]
 
 namespace eval bench {
@@ -151,9 +153,9 @@ proc bench::say {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# Tables, sweep, lock and drift
+# Tables, sweep, lock, drift and tracking
 # The transistor calibration needs no table, so it runs beside the table
-# runs. The drift runs hold the codes that the model locks at.
+# runs. The runs at 0 and 85 C hold the codes that the model locks at.
 proc bench::model {dir header netlist} {
     variable held_cycles
     set corner_temperature [bench::environment SIGNOFF_TEMP]
@@ -174,7 +176,8 @@ proc bench::model {dir header netlist} {
 
     # model lock
     set drop [expr {[bench::environment SIGNOFF_VDD] - [bench::environment SIGNOFF_VDD_DRV]}]
-    set output [bench::icarus $dir [list +tables=$corner_file +mode=lock +cnet=$tables::planted_cnet_pf +drop=$drop]]
+    set planted [list +cnet=$tables::planted_cnet_pf +drop=$drop]
+    set output [bench::icarus $dir [list +tables=$corner_file +mode=lock {*}$planted]]
     bench::write [file join $dir model_lock.log] $output
     set coarse [tables::printed $output model_coarse]
     set fine [tables::printed $output model_fine]
@@ -189,28 +192,58 @@ proc bench::model {dir header netlist} {
     }
     set transistor_delay [tables::held_delay $table $finals $held_cycles]
 
-    # drift: the model's codes held, its tables moved to 0 and 85 C
+    # tables at 0 and 85 C: the whole channel held at the model's codes, the
+    # fine codes stepped at its coarse code on the tile path, and the driver
+    set held [tables::held_cycles $coarse $fine $held_cycles]
+    set stepped [tables::fine_cycles $coarse]
     set runs {}
     foreach {name temperature} {cold 0 hot 85} {
-        set folder [file join $dir $name]
-        lappend runs $folder [bench::codes_deck $folder [tables::held_cycles $coarse $fine $held_cycles] \
-            tables::channel_deck [tables::header_with_temperature $header $folder $temperature] $netlist]
+        set temperature_header [tables::header_with_temperature $header [file join $dir $name] $temperature]
+        lappend runs [file join $dir $name] \
+            [bench::codes_deck [file join $dir $name] $held tables::channel_deck $temperature_header $netlist]
+        lappend runs [file join $dir ${name}_fine] \
+            [bench::codes_deck [file join $dir ${name}_fine] $stepped tables::tile_deck $temperature_header $netlist]
+        lappend runs [file join $dir ${name}_driver] [tables::driver_deck $temperature_header $netlist]
     }
     bench::simulate $runs
     foreach {name temperature} {cold 0 hot 85} {
-        set held [tables::run_delays [file join $dir $name] [tables::held_cycles $coarse $fine $held_cycles]]
-        set moved [tables::moved $tables $held $coarse $fine]
-        dict set moved offset_ps [dict get $tables offset_ps]
-        dict set moved resolve_ps [dict get $tables resolve_ps]
+        lassign [waves::read_run [file join $dir ${name}_driver]] driver_table driver_finals
+        set moved [tables::at_temperature $tables [tables::run_delays [file join $dir $name] $held] \
+            [tables::run_delays [file join $dir ${name}_fine] $stepped] \
+            [tables::driver_rows $driver_table $driver_finals] $coarse $fine]
+        set temperature_tables($name) $moved
         set path($name) [file join $dir tables_$name.txt]
         bench::write_tables $path($name) $moved $temperature \
-            "delays at codes $coarse, $fine from the run at $temperature C, the other codes from the corner"
+            "codes $coarse, $fine and fine codes at coarse $coarse from runs at $temperature C, the other coarse codes moved alike"
     }
-    set output [bench::icarus $dir [list +tables=$corner_file +mode=lock +cnet=$tables::planted_cnet_pf +drop=$drop \
+
+    # drift
+    set output [bench::icarus $dir [list +tables=$corner_file +mode=lock {*}$planted \
         +cold=$path(cold) +hot=$path(hot)]]
     bench::write [file join $dir model_drift.log] $output
     set locked_skew [tables::printed $output model_skew_ps]
     set drift [tables::drift $output]
+
+    # tracking through a supply ramp at the corner, and through 0 to 85 C
+    set counts [list $tracking::lead_wakes $tracking::ramp_wakes $tracking::settle_wakes $tracking::window_wakes]
+    set output [bench::icarus $dir [list +tables=$corner_file {*}[tracking::arguments] {*}$planted \
+        +ramp=supply +ramp_drop=$tracking::ramp_drop_v]]
+    bench::write [file join $dir track_supply.log] $output
+    set track(supply) [tracking::figures $output track_supply $counts]
+    set fine_lock [dict get $track(supply) fine_lock]
+    dict set track(supply) untracked_ps [expr {
+        [tables::skew_at $tables $coarse $fine_lock $tables::planted_cnet_pf [expr {$drop + $tracking::ramp_drop_v}]]
+        - [tables::skew_at $tables $coarse $fine_lock $tables::planted_cnet_pf $drop]}]
+
+    set output [bench::icarus $dir [list +tables=$corner_file {*}[tracking::arguments] {*}$planted \
+        +ramp=temperature +cold=$path(cold) +hot=$path(hot) +temp_from=0 +temp_to=85]]
+    bench::write [file join $dir track_temperature.log] $output
+    set track(temperature) [tracking::figures $output track_temperature $counts]
+    set coarse_lock [dict get $track(temperature) coarse]
+    set fine_lock [dict get $track(temperature) fine_lock]
+    dict set track(temperature) untracked_ps [expr {
+        [tables::skew_at $temperature_tables(hot) $coarse_lock $fine_lock $tables::planted_cnet_pf $drop]
+        - [tables::skew_at $temperature_tables(cold) $coarse_lock $fine_lock $tables::planted_cnet_pf $drop]}]
 
     bench::say late_limit_ps [dict get $range late_limit_ps]
     bench::say early_limit_ps [dict get $range early_limit_ps]
@@ -239,6 +272,12 @@ proc bench::model {dir header netlist} {
     bench::say skew_cold_ps [dict get $drift cold_ps]
     bench::say skew_hot_ps [dict get $drift hot_ps]
     bench::say drift_ps [dict get $drift drift_ps]
+    foreach ramp {supply temperature} {
+        foreach name {coarse fine_lock lock_skew_ps untracked_ps fine_end fine_low fine_high steps_up steps_down \
+                limit ramp_skew_ps skew_ps} {
+            bench::say track_${ramp}_$name [dict get $track($ramp) $name]
+        }
+    }
 }
 
 proc tables::header_with_temperature {header folder temperature} {

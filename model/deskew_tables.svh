@@ -2,7 +2,7 @@
 // model/tables.tcl writes from block runs at that corner
 
 localparam int CODES       = 32;
-localparam int DRIVER_ROWS = 16;
+localparam int DRIVER_ROWS = 32;
 
 real  table_vdd;
 real  table_temp;
@@ -19,6 +19,8 @@ real  driver_near_ps [DRIVER_ROWS];
 real  driver_far_ps [DRIVER_ROWS];
 int   driver_rows;
 bit   tables_loaded = 1'b0;
+bit   temperature_tables = 1'b0;
+bit   temperature_reported = 1'b0;
 
 // Every key must appear exactly once and every row must parse, or the
 // simulation stops, because a half-read table gives plausible wrong delays.
@@ -48,6 +50,7 @@ task automatic load_tables(input string path);
   if (file == 0)
     $fatal(1, "deskew model: cannot open tables %s", path);
 
+  temperature_tables = 1'b0;
   driver_rows = 0;
   while (!$feof(file)) begin
     count = $fscanf(file, " %s", key);
@@ -98,6 +101,7 @@ task automatic load_tables(input string path);
     if (seen[index] != 1)
       $fatal(1, "deskew model: %s given %0d times in %s, once is needed", required[index], seen[index], path);
   build_driver_grid(path);
+  clear_driver_cache();
   tables_loaded = 1'b1;
 endtask
 
@@ -166,11 +170,26 @@ function automatic real driver_row(input real cnet_pf, input real drop_v, input 
   return 0.0;
 endfunction
 
+// The last delay of each end is kept, because the interpolation is most of
+// a cycle's work in Icarus and the load and drop seldom change.
+bit  driver_cached [2];
+real cached_cnet_pf [2];
+real cached_drop_v [2];
+real cached_ps [2];
+
+function automatic void clear_driver_cache;
+  driver_cached[0] = 1'b0;
+  driver_cached[1] = 1'b0;
+endfunction
+
 function automatic real driver_delay(input real cnet_pf, input real drop_v, input bit far_end);
   real load, drop;
   int  load_index, drop_index;
   real load_share, drop_share;
   real low_drop, high_drop;
+
+  if (driver_cached[far_end] && cached_cnet_pf[far_end] == cnet_pf && cached_drop_v[far_end] == drop_v)
+    return cached_ps[far_end];
 
   load = cnet_pf;
   drop = drop_v;
@@ -199,5 +218,113 @@ function automatic real driver_delay(input real cnet_pf, input real drop_v, inpu
            + load_share * driver_row(load_grid[load_index + 1], drop_grid[drop_index], far_end);
   high_drop = (1.0 - load_share) * driver_row(load_grid[load_index], drop_grid[drop_index + 1], far_end)
             + load_share * driver_row(load_grid[load_index + 1], drop_grid[drop_index + 1], far_end);
-  return (1.0 - drop_share) * low_drop + drop_share * high_drop;
+  driver_cached[far_end] = 1'b1;
+  cached_cnet_pf[far_end] = cnet_pf;
+  cached_drop_v[far_end] = drop_v;
+  cached_ps[far_end] = (1.0 - drop_share) * low_drop + drop_share * high_drop;
+  return cached_ps[far_end];
+endfunction
+
+// Tables at two temperatures
+// load_temperature_tables keeps both files, and set_temperature then puts
+// every delay at its linear mix between them. A later load_tables drops the
+// pair. Temperatures outside the pair are held at its edge, and the model
+// says so once.
+real pair_temp [2];
+real pair_input_ps [2];
+real pair_coarse_ps [2][CODES];
+real pair_fine_ps [2][CODES];
+real pair_replica_ps [2];
+real pair_ctrl_ps [2];
+real pair_offset_ps [2];
+real pair_resolve_ps [2];
+real pair_near_ps [2][DRIVER_ROWS];
+real pair_far_ps [2][DRIVER_ROWS];
+
+task automatic keep_pair_side(input int side);
+  pair_temp[side] = table_temp;
+  pair_input_ps[side] = input_ps;
+  for (int code = 0; code < CODES; code++) begin
+    pair_coarse_ps[side][code] = coarse_ps[code];
+    pair_fine_ps[side][code] = fine_ps[code];
+  end
+  pair_replica_ps[side] = replica_ps;
+  pair_ctrl_ps[side] = ctrl_ps;
+  pair_offset_ps[side] = offset_ps;
+  pair_resolve_ps[side] = resolve_ps;
+  for (int row = 0; row < driver_rows; row++) begin
+    pair_near_ps[side][row] = driver_near_ps[row];
+    pair_far_ps[side][row] = driver_far_ps[row];
+  end
+endtask
+
+// The hot file is read first, so its supply and driver grid are checked
+// against the cold file's as that one is read.
+task automatic load_temperature_tables(input string cold_path, input string hot_path);
+  real hot_vdd;
+  int  hot_rows;
+  real hot_cnet_pf [DRIVER_ROWS];
+  real hot_drop_v [DRIVER_ROWS];
+
+  load_tables(hot_path);
+  keep_pair_side(1);
+  hot_vdd = table_vdd;
+  hot_rows = driver_rows;
+  for (int row = 0; row < driver_rows; row++) begin
+    hot_cnet_pf[row] = driver_cnet_pf[row];
+    hot_drop_v[row] = driver_drop_v[row];
+  end
+
+  load_tables(cold_path);
+  keep_pair_side(0);
+  if (pair_temp[1] < pair_temp[0] + 1.0)
+    $fatal(1, "deskew model: %s at %.1f C must be colder than %s at %.1f C", cold_path, pair_temp[0],
+           hot_path, pair_temp[1]);
+  if (table_vdd != hot_vdd)
+    $fatal(1, "deskew model: %s and %s are for different supplies", cold_path, hot_path);
+  if (driver_rows != hot_rows)
+    $fatal(1, "deskew model: %s and %s hold different driver rows", cold_path, hot_path);
+  for (int row = 0; row < driver_rows; row++)
+    if (driver_cnet_pf[row] != hot_cnet_pf[row] || driver_drop_v[row] != hot_drop_v[row])
+      $fatal(1, "deskew model: %s and %s hold different driver rows", cold_path, hot_path);
+
+  temperature_tables = 1'b1;
+  set_temperature(pair_temp[0]);
+endtask
+
+function automatic real mix(input real cold, input real hot, input real share);
+  return cold + share * (hot - cold);
+endfunction
+
+function automatic void set_temperature(input real celsius);
+  real held;
+  real share;
+
+  if (!temperature_tables)
+    $fatal(1, "deskew model: set_temperature needs tables at two temperatures");
+  held = celsius;
+  if (held < pair_temp[0] || held > pair_temp[1]) begin
+    if (!temperature_reported)
+      $display("deskew model: %.1f C is outside the tables' %.1f to %.1f C, held at their edge",
+               celsius, pair_temp[0], pair_temp[1]);
+    temperature_reported = 1'b1;
+    held = held < pair_temp[0] ? pair_temp[0] : pair_temp[1];
+  end
+  share = (held - pair_temp[0]) / (pair_temp[1] - pair_temp[0]);
+
+  table_temp = held;
+  input_ps = mix(pair_input_ps[0], pair_input_ps[1], share);
+  for (int code = 0; code < CODES; code++) begin
+    coarse_ps[code] = mix(pair_coarse_ps[0][code], pair_coarse_ps[1][code], share);
+    fine_ps[code] = mix(pair_fine_ps[0][code], pair_fine_ps[1][code], share);
+  end
+  replica_ps = mix(pair_replica_ps[0], pair_replica_ps[1], share);
+  ctrl_ps = mix(pair_ctrl_ps[0], pair_ctrl_ps[1], share);
+  offset_ps = mix(pair_offset_ps[0], pair_offset_ps[1], share);
+  resolve_ps = mix(pair_resolve_ps[0], pair_resolve_ps[1], share);
+  for (int row = 0; row < driver_rows; row++) begin
+    driver_near_ps[row] = mix(pair_near_ps[0][row], pair_near_ps[1][row], share);
+    driver_far_ps[row] = mix(pair_far_ps[0][row], pair_far_ps[1][row], share);
+  end
+  clear_driver_cache();
 endfunction

@@ -1,6 +1,6 @@
 // The model with the controller's RTL on a tile net, for the model bench's
-// lock, drift and sweep runs. Plusargs choose the tables, the net, the
-// planted skew and the run.
+// lock, drift, sweep and tracking runs. Plusargs choose the tables, the net,
+// the planted skew and the run.
 
 `timescale 1ns/1fs
 
@@ -8,6 +8,9 @@ module model_bench;
 
   localparam int SEARCH_LIMIT = 110;
   localparam int HELD_CYCLES  = 4;
+
+  // A ramp moves in steps of this many cycles
+  localparam int RAMP_STEP_CYCLES = 16;
 
   // settings
   string tables;
@@ -133,8 +136,126 @@ module model_bench;
     $display("%s_delay_ps = %.3f", prefix, held_delay_ps);
   endtask
 
+  // tracking
+  // Every N cycles of a tracking run print one line
+  //   track PHASE INDEX FIRST_FINE LAST_FINE LOW_FINE HIGH_FINE UP DOWN MIN_SKEW MAX_SKEW LIMIT
+  // over the skews of all its cycles. The ramp moves the tile supply or the
+  // temperature 15 ns after CLK_IN rises, clear of every edge.
+  string ramp;
+  string cold_path;
+  string hot_path;
+  int    wake_cycles;
+  int    ramp_cycle;
+  int    ramp_total;
+  real   ramp_drop_v;
+  real   temp_from;
+  real   temp_to;
+  real   cycle_skew_ps;
+  logic [4:0] last_fine;
+
+  task automatic set_ramp(input real share);
+    if (ramp == "supply") begin
+      vdd_drv = vdd - drop_v - share * ramp_drop_v;
+    end else begin
+      channel.set_temperature(temp_from + share * (temp_to - temp_from));
+      net.set_temperature(temp_from + share * (temp_to - temp_from));
+    end
+  endtask
+
+  // The per-cycle part is a static task, because automatic ones cost more
+  // than the model itself in Icarus.
+  logic [4:0] first_fine;
+  logic [4:0] low_fine;
+  logic [4:0] high_fine;
+  int  steps_up;
+  int  steps_down;
+  real skew_low;
+  real skew_high;
+
+  task follow(input string phase, input int wakes);
+    for (int wake = 0; wake < wakes; wake++) begin
+      first_fine = fine;
+      low_fine = fine;
+      high_fine = fine;
+      steps_up = 0;
+      steps_down = 0;
+      skew_low = 1e9;
+      skew_high = -1e9;
+      repeat (wake_cycles) begin
+        @(posedge clk_in);
+        #15;
+        cycle_skew_ps = (feedback_time - ref_time) * 1e3;
+        if (cycle_skew_ps < skew_low)
+          skew_low = cycle_skew_ps;
+        if (cycle_skew_ps > skew_high)
+          skew_high = cycle_skew_ps;
+        if (fine > last_fine)
+          steps_up++;
+        else if (fine < last_fine)
+          steps_down++;
+        last_fine = fine;
+        if (fine < low_fine)
+          low_fine = fine;
+        if (fine > high_fine)
+          high_fine = fine;
+        if (phase == "ramp") begin
+          ramp_cycle++;
+          if (ramp_cycle % RAMP_STEP_CYCLES == 0)
+            set_ramp(real'(ramp_cycle) / ramp_total);
+        end
+      end
+      $display("track %s %0d %0d %0d %0d %0d %0d %0d %.3f %.3f %0d", phase, wake, first_fine, fine,
+               low_fine, high_fine, steps_up, steps_down, skew_low, skew_high, track_limit === 1'b1);
+    end
+  endtask
+
+  task automatic tracking;
+    int  code;
+    int  lead;
+    int  ramp_wakes;
+    int  settle;
+    int  window;
+
+    if (!$value$plusargs("ramp=%s", ramp) || !(ramp == "supply" || ramp == "temperature"))
+      $fatal(1, "model bench: tracking needs +ramp=supply or +ramp=temperature");
+    if (!$value$plusargs("interval=%d", code) || code < 0 || code > 3
+        || !$value$plusargs("lead=%d", lead) || !$value$plusargs("ramp_wakes=%d", ramp_wakes)
+        || !$value$plusargs("settle=%d", settle) || !$value$plusargs("window=%d", window)
+        || lead < 1 || ramp_wakes < 1 || settle < 1 || window < 1)
+      $fatal(1, "model bench: tracking needs +interval, +lead, +ramp_wakes, +settle and +window");
+    if (ramp == "supply") begin
+      if (!$value$plusargs("ramp_drop=%f", ramp_drop_v))
+        $fatal(1, "model bench: a supply ramp needs +ramp_drop");
+    end else begin
+      if (!$value$plusargs("cold=%s", cold_path) || !$value$plusargs("hot=%s", hot_path)
+          || !$value$plusargs("temp_from=%f", temp_from) || !$value$plusargs("temp_to=%f", temp_to))
+        $fatal(1, "model bench: a temperature ramp needs +cold, +hot, +temp_from and +temp_to");
+      channel.load_temperature_tables(cold_path, hot_path);
+      net.load_temperature_tables(cold_path, hot_path);
+      vdd = channel.table_vdd;
+      vdd_drv = vdd - drop_v;
+    end
+    set_ramp(0.0);
+
+    search();
+    report_search(ramp == "supply" ? "track_supply" : "track_temperature");
+
+    // 16 cycles times 16 to the interval code
+    wake_cycles = 16 << (4 * code);
+    ramp_cycle = 0;
+    ramp_total = ramp_wakes * wake_cycles;
+    if (ramp_total % RAMP_STEP_CYCLES != 0)
+      $fatal(1, "model bench: a ramp of %0d cycles is no whole number of %0d-cycle steps", ramp_total, RAMP_STEP_CYCLES);
+    last_fine = fine;
+    track_interval = 2'(code);
+    track = 1'b1;
+    follow("lead", lead);
+    follow("ramp", ramp_wakes);
+    follow("settle", settle);
+    follow("window", window);
+  endtask
+
   // runs
-  string drift_path;
   real   sweep_from;
   real   sweep_to;
   real   sweep_step;
@@ -156,14 +277,14 @@ module model_bench;
       search();
       report_search("model");
 
-      // drift: the codes stay, the tables move
-      if ($value$plusargs("cold=%s", drift_path)) begin
-        use_tables(drift_path);
+      // drift: the codes stay, the temperature moves
+      if ($value$plusargs("cold=%s", cold_path) && $value$plusargs("hot=%s", hot_path)) begin
+        channel.load_temperature_tables(cold_path, hot_path);
+        net.load_temperature_tables(cold_path, hot_path);
         measure_held();
         $display("model_cold_skew_ps = %.3f", held_skew_ps);
-      end
-      if ($value$plusargs("hot=%s", drift_path)) begin
-        use_tables(drift_path);
+        channel.set_temperature(channel.pair_temp[1]);
+        net.set_temperature(net.pair_temp[1]);
         measure_held();
         $display("model_hot_skew_ps = %.3f", held_skew_ps);
       end
@@ -178,6 +299,8 @@ module model_bench;
         $display("sweep %.3f %0d %0d %0d %0d %0d %.3f", plant_ps, locked === 1'b1, range_flag === 1'b1,
                  watchdog_flag === 1'b1, coarse, fine, held_skew_ps);
       end
+    end else if (mode == "track") begin
+      tracking();
     end else begin
       $fatal(1, "model bench: unknown mode %s", mode);
     end

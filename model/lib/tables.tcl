@@ -9,7 +9,7 @@ namespace eval tables {
     variable planted_cnet_pf 1.5
     variable planted_drop_v 0.1
     variable driver_loads_pf {0.5 1.0 1.5 2.0}
-    variable driver_drops_v {0.0 0.1}
+    variable driver_drops_v {0.0 0.1 0.15 0.2}
 }
 
 # Codes of the sweeps, one {coarse fine measured} per reference cycle
@@ -28,15 +28,15 @@ proc tables::coarse_cycles {} {
     return $cycles
 }
 
-proc tables::fine_cycles {} {
-    set cycles [lrepeat $codes::settle_cycles {16 0 0}]
+proc tables::fine_cycles {{coarse 16}} {
+    set cycles [lrepeat $codes::settle_cycles [list $coarse 0 0]]
     for {set fine 0} {$fine <= 31} {incr fine} {
-        lappend cycles [list 16 $fine 1]
+        lappend cycles [list $coarse $fine 1]
     }
     return $cycles
 }
 
-# Codes held at one pair for the drift runs
+# Codes held at one pair, for the runs at 0 and 85 C
 proc tables::held_cycles {coarse fine count} {
     set cycles {}
     for {set index 0} {$index < $codes::settle_cycles} {incr index} {
@@ -48,7 +48,7 @@ proc tables::held_cycles {coarse fine count} {
     return $cycles
 }
 
-# Header with another temperature, for the drift runs
+# Header with another temperature, for the runs at 0 and 85 C
 proc tables::header_at {header temperature} {
     set lines {}
     set replaced 0
@@ -135,7 +135,7 @@ echo "final vdd_drv $&final_vdd_drv" >> final.txt
 }]
 }
 
-# Whole channel on the planted tile net, for the anchor and drift runs
+# Whole channel on the planted tile net, for the anchor and the held runs
 proc tables::channel_deck {header netlist codes_file stop_time} {
     variable planted_cnet_pf
     set deck [tables::deck_head "Deskew model tables: whole channel, planted tile net" $header $netlist]
@@ -191,7 +191,7 @@ Xl_clk clk_ctrl 0 0 vdig vdig clk_ctrl_load sky130_fd_sc_hd__inv_1
     return $deck
 }
 
-# Tile driver into nets of every tabled load, on both driver supplies
+# Tile driver into nets of every tabled load, on every tabled driver supply
 proc tables::driver_deck {header netlist} {
     variable driver_loads_pf
     variable driver_drops_v
@@ -354,9 +354,6 @@ proc tables::per_code {delays key code_key} {
 # rest, so the tables add up to the whole channel at 16, 16. The driver rows
 # are moved so that the planted net's row equals the anchor run's driver.
 proc tables::combine {coarse_sweep fine_sweep anchor driver_rows} {
-    variable planted_cnet_pf
-    variable planted_drop_v
-
     set coarse [tables::per_code $coarse_sweep coarse_ps coarse]
     set fine [tables::per_code $fine_sweep fine_ps fine]
     set coarse_mid [tables::mean_of $anchor coarse_ps]
@@ -364,6 +361,21 @@ proc tables::combine {coarse_sweep fine_sweep anchor driver_rows} {
     set coarse [lmap value $coarse {expr {$value - [lindex $coarse 16] + $coarse_mid}}]
     set fine [lmap value $fine {expr {$value - [lindex $fine 16] + $fine_mid}}]
 
+    set rows [tables::rows_on $driver_rows [tables::mean_of $anchor near_ps] [tables::mean_of $anchor far_ps]]
+    return [dict create \
+        input_ps [tables::mean_of $anchor input_ps] \
+        coarse_ps $coarse \
+        fine_ps $fine \
+        replica_ps [tables::mean_of $anchor replica_ps] \
+        ctrl_ps [tables::mean_of $anchor ctrl_ps] \
+        driver $rows]
+}
+
+# Driver rows moved so that the planted net's row has these near and far
+# delays
+proc tables::rows_on {driver_rows near far} {
+    variable planted_cnet_pf
+    variable planted_drop_v
     set planted {}
     foreach row $driver_rows {
         lassign $row load drop
@@ -374,51 +386,49 @@ proc tables::combine {coarse_sweep fine_sweep anchor driver_rows} {
     if {$planted eq {}} {
         error "tables: no driver row at the planted net"
     }
-    set near_shift [expr {[tables::mean_of $anchor near_ps] - [lindex $planted 2]}]
-    set far_shift [expr {[tables::mean_of $anchor far_ps] - [lindex $planted 3]}]
-    set rows [lmap row $driver_rows {
-        lassign $row load drop near far
-        list $load $drop [expr {$near + $near_shift}] [expr {$far + $far_shift}]
+    set near_shift [expr {$near - [lindex $planted 2]}]
+    set far_shift [expr {$far - [lindex $planted 3]}]
+    return [lmap row $driver_rows {
+        lassign $row load drop near_ps far_ps
+        list $load $drop [expr {$near_ps + $near_shift}] [expr {$far_ps + $far_shift}]
     }]
-
-    return [dict create \
-        input_ps [tables::mean_of $anchor input_ps] \
-        coarse_ps $coarse \
-        fine_ps $fine \
-        replica_ps [tables::mean_of $anchor replica_ps] \
-        ctrl_ps [tables::mean_of $anchor ctrl_ps] \
-        driver $rows]
 }
 
-# Tables with every delay that a run at held codes measured replaced by
-# that run's, for the drift of the model at its locked codes
-proc tables::moved {tables held coarse fine} {
+# Tables at another temperature, from the runs there: the whole channel held
+# at the locked codes, the fine codes stepped at the locked coarse code on the
+# tile path, and the driver rows
+# The held run plays the anchor's part at the locked codes, so every delay
+# there is the whole channel's. The coarse codes that were not run move by as
+# much as the locked one, and the detector keeps the corner's decision point.
+proc tables::at_temperature {tables held fine_sweep driver_rows coarse fine} {
     set result $tables
-    set before [dict get $tables driver]
-    set near_shift [expr {[tables::mean_of $held near_ps] - [tables::driver_at $tables near]}]
-    set far_shift [expr {[tables::mean_of $held far_ps] - [tables::driver_at $tables far]}]
-    dict set result driver [lmap row $before {
-        lassign $row load drop near far
-        list $load $drop [expr {$near + $near_shift}] [expr {$far + $far_shift}]
-    }]
     foreach name {input_ps replica_ps ctrl_ps} {
         dict set result $name [tables::mean_of $held $name]
     }
-    dict set result coarse_ps [lreplace [dict get $tables coarse_ps] $coarse $coarse [tables::mean_of $held coarse_ps]]
-    dict set result fine_ps [lreplace [dict get $tables fine_ps] $fine $fine [tables::mean_of $held fine_ps]]
+    set coarse_shift [expr {[tables::mean_of $held coarse_ps] - [lindex [dict get $tables coarse_ps] $coarse]}]
+    dict set result coarse_ps [lmap value [dict get $tables coarse_ps] {expr {$value + $coarse_shift}}]
+    foreach cycle $fine_sweep {
+        if {[dict get $cycle coarse] != $coarse} {
+            error "tables: the fine sweep ran at coarse [dict get $cycle coarse], not at the locked $coarse"
+        }
+    }
+    set swept [tables::per_code $fine_sweep fine_ps fine]
+    set fine_shift [expr {[tables::mean_of $held fine_ps] - [lindex $swept $fine]}]
+    dict set result fine_ps [lmap value $swept {expr {$value + $fine_shift}}]
+    dict set result driver [tables::rows_on $driver_rows [tables::mean_of $held near_ps] [tables::mean_of $held far_ps]]
     return $result
 }
 
-proc tables::driver_at {tables end} {
-    variable planted_cnet_pf
-    variable planted_drop_v
+# Skew of the tables at one code pair on one net and driver supply drop
+proc tables::skew_at {tables coarse fine cnet_pf drop_v} {
     foreach row [dict get $tables driver] {
         lassign $row load drop near far
-        if {abs($load - $planted_cnet_pf) < 1e-9 && abs($drop - $planted_drop_v) < 1e-9} {
-            return [expr {$end eq "near" ? $near : $far}]
+        if {abs($load - $cnet_pf) < 1e-9 && abs($drop - $drop_v) < 1e-9} {
+            return [expr {[dict get $tables input_ps] + [lindex [dict get $tables coarse_ps] $coarse]
+                + [lindex [dict get $tables fine_ps] $fine] + $far - [dict get $tables replica_ps]}]
         }
     }
-    error "tables: no driver row at the planted net"
+    error "tables: no driver row at $cnet_pf pF and $drop_v V"
 }
 
 # Table file that the model reads
@@ -460,7 +470,7 @@ proc tables::printed {output name} {
 }
 
 # Drift of the held skew from 0 to 85 C, both skews from the one model run
-# that held the locked codes on the tables moved to each temperature
+# that held the locked codes on the tables at 0 C and then at 85 C
 proc tables::drift {output} {
     set cold [tables::printed $output model_cold_skew_ps]
     set hot [tables::printed $output model_hot_skew_ps]

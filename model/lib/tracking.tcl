@@ -1,0 +1,134 @@
+# Tracking runs of the model: their lines, and the skew once a ramp has been followed
+
+namespace eval tracking {
+    variable interval_code 2
+    variable lead_wakes 4
+    variable ramp_wakes 32
+    variable settle_wakes 8
+    variable window_wakes 4
+    variable ramp_drop_v 0.1
+    variable phases {lead ramp settle window}
+}
+
+# Plusargs of a tracking run, less the ramp's own
+proc tracking::arguments {} {
+    variable interval_code
+    variable lead_wakes
+    variable ramp_wakes
+    variable settle_wakes
+    variable window_wakes
+    return [list +mode=track +interval=$interval_code +lead=$lead_wakes +ramp_wakes=$ramp_wakes \
+        +settle=$settle_wakes +window=$window_wakes]
+}
+
+# Lines "track PHASE INDEX FIRST LAST LOW HIGH UP DOWN MIN_SKEW MAX_SKEW LIMIT",
+# one for every N cycles
+proc tracking::lines {output} {
+    variable phases
+    set keys {index first last low high up down min_skew max_skew limit}
+    set result {}
+    foreach line [split $output "\n"] {
+        if {![string match "track *" $line]} {
+            continue
+        }
+        set fields [lrange [regexp -all -inline {\S+} $line] 1 end]
+        if {[llength $fields] != 12} {
+            error "tracking: line '$line' does not hold twelve fields"
+        }
+        set values [lassign $fields phase]
+        if {$phase ni $phases} {
+            error "tracking: unknown phase '$phase' in line '$line'"
+        }
+        foreach key $keys value $values {
+            set whole [expr {$key ni {min_skew max_skew}}]
+            if {$whole ? ![string is integer -strict $value] : ![waves::is_number $value]} {
+                error "tracking: $key '$value' in line '$line' is not a number"
+            }
+        }
+        lappend result [dict create phase $phase {*}[concat {*}[lmap key $keys value $values {list $key $value}]]]
+    }
+    if {[llength $result] == 0} {
+        error "tracking: the model printed no tracking line"
+    }
+    return $result
+}
+
+# Lines in the order of the phases, with the counts given, each starting on
+# the fine code that the one before ended on, every code within 0 to 31 and
+# every low no higher than its high
+proc tracking::check {lines counts start_fine} {
+    variable phases
+    set expected {}
+    foreach phase $phases count $counts {
+        for {set index 0} {$index < $count} {incr index} {
+            lappend expected [list $phase $index]
+        }
+    }
+    set got [lmap line $lines {list [dict get $line phase] [dict get $line index]}]
+    if {$got ne $expected} {
+        error "tracking: the lines run [tracking::summary $got], expected [tracking::summary $expected]"
+    }
+    set fine $start_fine
+    foreach line $lines {
+        dict with line {
+            if {$first != $fine} {
+                error "tracking: $phase $index starts at fine $first after $fine"
+            }
+            foreach code [list $first $last $low $high] {
+                if {$code < 0 || $code > 31} {
+                    error "tracking: $phase $index has fine code $code"
+                }
+            }
+            if {$low > min($first, $last) || $high < max($first, $last) || $min_skew > $max_skew} {
+                error "tracking: $phase $index has a low above its high"
+            }
+            set fine $last
+        }
+    }
+}
+
+proc tracking::summary {pairs} {
+    set counts {}
+    foreach pair $pairs {
+        dict incr counts [lindex $pair 0]
+    }
+    return [join [lmap {phase count} $counts {string cat "$count $phase"}] ", "]
+}
+
+# Figures of one run: the lock before tracking, the largest skew either way
+# over the window, the codes and steps, and the largest skew while the ramp
+# ran and the tracking settled
+proc tracking::figures {output prefix counts} {
+    set locked [tables::printed $output ${prefix}_locked]
+    if {$locked != 1} {
+        error "tracking: the model did not lock before its $prefix run"
+    }
+    set start [tables::printed $output ${prefix}_fine]
+    set lines [tracking::lines $output]
+    tracking::check $lines $counts $start
+
+    set window [lmap line $lines {expr {[dict get $line phase] eq "window" ? $line : [continue]}}]
+    set following [lmap line $lines {expr {[dict get $line phase] in {ramp settle} ? $line : [continue]}}]
+    return [dict create \
+        coarse [tables::printed $output ${prefix}_coarse] \
+        fine_lock $start \
+        lock_skew_ps [tables::printed $output ${prefix}_skew_ps] \
+        skew_ps [tracking::largest $window] \
+        ramp_skew_ps [tracking::largest $following] \
+        fine_end [dict get [lindex $lines end] last] \
+        fine_low [tcl::mathfunc::min {*}[lmap line $window {dict get $line low}]] \
+        fine_high [tcl::mathfunc::max {*}[lmap line $window {dict get $line high}]] \
+        steps_up [tcl::mathop::+ {*}[lmap line $lines {dict get $line up}]] \
+        steps_down [tcl::mathop::+ {*}[lmap line $lines {dict get $line down}]] \
+        limit [tcl::mathfunc::max {*}[lmap line $lines {dict get $line limit}]]]
+}
+
+# Largest |skew| over some lines
+proc tracking::largest {lines} {
+    if {[llength $lines] == 0} {
+        error "tracking: no line to take the skew from"
+    }
+    return [tcl::mathfunc::max {*}[lmap line $lines {
+        expr {max(abs([dict get $line min_skew]), abs([dict get $line max_skew]))}
+    }]]
+}
