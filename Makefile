@@ -3,10 +3,10 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/deskew.toml
 CORNER ?= tt
-RTL := rtl/deskew_ctrl_cosim.v rtl/deskew_ctrl.sv rtl/updown_counter.sv
+RTL := rtl/deskew_ctrl_cosim.v rtl/deskew_ctrl.sv rtl/updown_counter.sv rtl/ripple_prescaler.sv rtl/clock_gate.sv
 COSIM := build/cosim/deskew_ctrl_cosim.so
 
-SYNTH_RTL := rtl/deskew_ctrl.sv rtl/updown_counter.sv
+SYNTH_RTL := rtl/deskew_ctrl.sv rtl/updown_counter.sv rtl/ripple_prescaler.sv rtl/clock_gate.sv
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 PYTHON_EXE ?= python3
@@ -42,10 +42,10 @@ synth: build/synth/deskew_ctrl.v
 build/synth/deskew_ctrl.v: $(SYNTH_RTL) | pdk
 	mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_liberty -lib $(LIBERTY); \
-		read_slang $(SYNTH_RTL); synth -top deskew_ctrl; \
+		read_slang -D SYNTHESIS $(SYNTH_RTL); synth -top deskew_ctrl; \
 		select -assert-none t:\$$dlatch t:\$$adlatch t:\$$_DLATCH*; \
 		dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; abc -liberty $(LIBERTY) -dont_use *lpflow*; \
-		opt_clean; check -assert; select -assert-none t:*__dl*; stat -liberty $(LIBERTY); \
+		opt_clean; check -assert; select -assert-none t:*__dl* t:*__dlclkp_1 %d; stat -liberty $(LIBERTY); \
 		write_verilog -noattr $@"
 
 # Drawn blocks: each layout/CELL.tcl draws CELL with the kit's device

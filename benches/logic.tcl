@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set build [file join $root build logic_bench]
 set tables [file join $root tests cases model_tables_typical.txt]
 set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
-set rtl [list [file join $root rtl deskew_ctrl.sv] [file join $root rtl updown_counter.sv]]
+set rtl [lmap name {deskew_ctrl updown_counter ripple_prescaler clock_gate} {file join $root rtl $name.sv}]
 
 proc fail {message} {
     puts stderr "logic: $message"

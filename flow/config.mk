@@ -9,7 +9,8 @@ export DESIGN_NICKNAME = deskew_ctrl
 export PLATFORM = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/deskew_ctrl.sv $(PROJECT_DIR)/rtl/updown_counter.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/deskew_ctrl.sv $(PROJECT_DIR)/rtl/updown_counter.sv \
+	$(PROJECT_DIR)/rtl/ripple_prescaler.sv $(PROJECT_DIR)/rtl/clock_gate.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # Repair and final timing at both extremes. The cells are slower cold at

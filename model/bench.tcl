@@ -138,7 +138,7 @@ proc bench::icarus {dir arguments} {
     if {![file exists $image]} {
         exec iverilog -g2012 -Wall -Wno-timescale -I [file join $root model] -o $image \
             [file join $root model deskew_model.sv] [file join $root model model_bench.sv] \
-            [file join $root rtl deskew_ctrl.sv] [file join $root rtl updown_counter.sv] 2>@1
+            {*}[lmap name {deskew_ctrl updown_counter ripple_prescaler clock_gate} {file join $root rtl $name.sv}] 2>@1
     }
     set output [exec vvp -n $image {*}$arguments 2>@1]
     if {[regexp -line {^(FATAL|ERROR|VVP ERROR).*$} $output line]} {

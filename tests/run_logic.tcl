@@ -6,7 +6,9 @@ set build [file join $root build logic]
 set include [file join $root tests logic]
 set sources [list \
   [file join $root rtl deskew_ctrl.sv] \
-  [file join $root rtl updown_counter.sv]]
+  [file join $root rtl updown_counter.sv] \
+  [file join $root rtl ripple_prescaler.sv] \
+  [file join $root rtl clock_gate.sv]]
 
 set passed 0
 set failed 0

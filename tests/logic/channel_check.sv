@@ -26,6 +26,7 @@ module channel_check;
   wire [4:0] coarse;
   wire [4:0] fine;
   wire       bpd_en;
+  wire       clk_en;
   wire       model_late;
   wire       model_early;
   wire       clk_ctrl;
@@ -40,7 +41,7 @@ module channel_check;
   deskew_model #(.TILE_NET_PF(1.0)) channel (
     .VDD(vdd), .VSS(zero), .VDD_DRV(vdd_drv), .VDD_FB(vdd_drv), .IBIAS(ibias),
     .CLK_IN(clk_in), .CLK_TILE(clk_tile), .CLK_FB(clk_fb),
-    .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en),
+    .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en), .CLK_EN(clk_en),
     .LATE(model_late), .EARLY(model_early), .CLK_CTRL(clk_ctrl));
 
   deskew_tile_net_model #(.TILE_NET_PF(1.0)) net (
@@ -48,8 +49,9 @@ module channel_check;
 
   deskew_ctrl controller (
     .CLK(clk_ctrl), .RST_N(rst_n), .LATE(late), .EARLY(early),
-    .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en),
-    .LOCKED(locked), .RANGE_FLAG(range_flag), .WATCHDOG_FLAG(watchdog_flag));
+    .TRACK(1'b0), .TRACK_INTERVAL(2'd0), .OVERRIDE(1'b0), .CODE_IN(10'd0),
+    .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en), .CLK_EN(clk_en),
+    .LOCKED(locked), .RANGE_FLAG(range_flag), .WATCHDOG_FLAG(watchdog_flag), .TRACK_LIMIT());
 
   // detector outputs, or both held at one level
   always @* begin

@@ -16,6 +16,7 @@ logic       early = 1'b0;
 logic [4:0] coarse;
 logic [4:0] fine;
 logic       bpd_en;
+logic       clk_en;
 logic       locked;
 logic       range_flag;
 logic       watchdog_flag;
@@ -25,25 +26,31 @@ deskew_ctrl dut (
   .RST_N         (rst_n),
   .LATE          (late),
   .EARLY         (early),
+  .TRACK         (1'b0),
+  .TRACK_INTERVAL(2'd0),
+  .OVERRIDE      (1'b0),
+  .CODE_IN       (10'd0),
   .COARSE        (coarse),
   .FINE          (fine),
   .BPD_EN        (bpd_en),
+  .CLK_EN        (clk_en),
   .LOCKED        (locked),
   .RANGE_FLAG    (range_flag),
-  .WATCHDOG_FLAG (watchdog_flag)
+  .WATCHDOG_FLAG (watchdog_flag),
+  .TRACK_LIMIT   ()
 );
 
 // reference and gated CLK_CTRL
-// The gate follows BPD_EN only while CLK_CTRL is low, like the glitch-free
+// The gate follows CLK_EN only while CLK_CTRL is low, like the glitch-free
 // gate in the clock input. Clearing free_clock keeps CLK_CTRL running.
 logic clock_gate = 1'b1;
 logic free_clock = 1'b0;
 
 always #10 reference = ~reference;
 
-always @(reference or bpd_en)
+always @(reference or clk_en)
   if (reference)
-    clock_gate = bpd_en;
+    clock_gate = clk_en;
 
 assign clk_ctrl = ~reference && (clock_gate || free_clock);
 

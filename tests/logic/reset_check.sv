@@ -13,14 +13,16 @@ module reset_check;
   wire  [4:0] coarse;
   wire  [4:0] fine;
   wire        bpd_en;
+  wire        clk_en;
   wire        locked;
   wire        range_flag;
   wire        watchdog_flag;
 
   deskew_ctrl dut (
     .CLK(clk), .RST_N(rst_n), .LATE(late), .EARLY(early),
-    .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en),
-    .LOCKED(locked), .RANGE_FLAG(range_flag), .WATCHDOG_FLAG(watchdog_flag));
+    .TRACK(1'b0), .TRACK_INTERVAL(2'd0), .OVERRIDE(1'b0), .CODE_IN(10'd0),
+    .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en), .CLK_EN(clk_en),
+    .LOCKED(locked), .RANGE_FLAG(range_flag), .WATCHDOG_FLAG(watchdog_flag), .TRACK_LIMIT());
 
   // free-running controller clock, 20 ns
   always #10 clk = ~clk;

@@ -2,6 +2,7 @@
 
 namespace eval logic_bench_tests {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable rtl_files {deskew_ctrl.sv updown_counter.sv ripple_prescaler.sv clock_gate.sv}
     variable work [file join [file normalize [file join [file dirname [info script]] .. ..]] build tests logic_bench]
 }
 
@@ -10,7 +11,7 @@ proc logic_bench_tests::reset_unknowns {rtl_dir} {
     variable work
     file mkdir $work
     set image [file join $work reset.vvp]
-    exec iverilog -g2012 -o $image [file join $rtl_dir deskew_ctrl.sv] [file join $rtl_dir updown_counter.sv] \
+    exec iverilog -g2012 -o $image {*}[lmap name $logic_bench_tests::rtl_files {file join $rtl_dir $name}] \
         [file join $root tests logic reset_check.sv] 2>@1
     set output [exec vvp -n $image 2>@1]
     if {![regexp -line {^unknown_outputs = (\d+)$} $output -> count]} {
@@ -30,7 +31,7 @@ proc logic_bench_tests::test_reset_check_counts_unreset_flag {} {
     set copy [file join $work patched]
     file delete -force $copy
     file mkdir [file join $copy rtl]
-    foreach name {deskew_ctrl.sv updown_counter.sv} {
+    foreach name $logic_bench_tests::rtl_files {
         file copy [file join $root rtl $name] [file join $copy rtl $name]
     }
     exec patch -s -p1 -d $copy -i [file join $root tests cases reset_misses_locked.patch]
@@ -43,7 +44,7 @@ proc logic_bench_tests::model_run {tables} {
     file mkdir $work
     set image [file join $work channel.vvp]
     exec iverilog -g2012 -Wno-timescale -I [file join $root model] -o $image [file join $root model deskew_model.sv] \
-        [file join $root rtl deskew_ctrl.sv] [file join $root rtl updown_counter.sv] \
+        {*}[lmap name $logic_bench_tests::rtl_files {file join $root rtl $name}] \
         [file join $root tests logic channel_check.sv] 2>@1
     return [exec vvp -n $image +tables=$tables 2>@1]
 }
