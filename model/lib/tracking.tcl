@@ -32,8 +32,8 @@ proc tracking::lines {output} {
             continue
         }
         set fields [lrange [regexp -all -inline {\S+} $line] 1 end]
-        if {[llength $fields] != 12} {
-            error "tracking: line '$line' does not hold twelve fields"
+        if {[llength $fields] != 11} {
+            error "tracking: line '$line' does not hold eleven fields"
         }
         set values [lassign $fields phase]
         if {$phase ni $phases} {

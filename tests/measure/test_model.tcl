@@ -1,12 +1,15 @@
-# Known-answer tests of the model tables and the sweep judgement
+# Known-answer tests of the model tables, the sweep judgement and the tracking runs
 
 set here [file dirname [info script]]
 source [file join $here .. .. model lib tables.tcl]
 source [file join $here .. .. model lib sweep.tcl]
+source [file join $here .. .. model lib tracking.tcl]
 source [file join $here .. lib synthetic.tcl]
 
 namespace eval model_tests {
-    variable cases [file normalize [file join [file dirname [info script]] .. cases]]
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable cases [file join $root tests cases]
+    variable work [file join $root build tests model]
 }
 
 # Synthetic whole-channel run: every net rises a known time after the one
@@ -126,16 +129,50 @@ proc model_tests::linear_tables {} {
         driver {{1.0 0.0 250.0 400.0} {1.0 0.1 260.0 420.0} {1.5 0.0 300.0 480.0} {1.5 0.1 310.0 500.0}}]
 }
 
-proc model_tests::test_moved_tables {} {
-    set held [list [dict create input_ps 110.0 coarse_ps 2900.0 fine_ps 720.0 near_ps 320.0 far_ps 530.0 \
-        replica_ps 4300.0 ctrl_ps 160.0]]
-    set moved [tables::moved [linear_tables] $held 12 20]
-    testing::expect_near [lindex [dict get $moved coarse_ps] 12] 2900.0 1e-9 "coarse at the held code"
-    testing::expect_near [lindex [dict get $moved coarse_ps] 13] 2925.0 1e-9 "coarse at another code"
+proc model_tests::test_tables_at_temperature {} {
+    set held [list [dict create coarse 12 fine 20 input_ps 110.0 coarse_ps 2950.0 fine_ps 720.0 near_ps 320.0 \
+        far_ps 530.0 replica_ps 4300.0 ctrl_ps 160.0]]
+    set fine_sweep {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend fine_sweep [dict create coarse 12 fine $code fine_ps [expr {700.0 + 3.0 * ($code - 16)}]]
+    }
+    set rows {{1.0 0.0 240.0 390.0} {1.0 0.1 250.0 410.0} {1.5 0.0 290.0 470.0} {1.5 0.1 300.0 490.0}}
+    set moved [tables::at_temperature [linear_tables] $held $fine_sweep $rows 12 20]
+    # coarse 12 was 2900 in the tables, so every coarse code moves by +50
+    testing::expect_near [lindex [dict get $moved coarse_ps] 12] 2950.0 1e-9 "coarse at the held code"
+    testing::expect_near [lindex [dict get $moved coarse_ps] 13] 2975.0 1e-9 "coarse at another code"
+    # the sweep gives 712 at fine 20, so every fine code moves by +8
     testing::expect_near [lindex [dict get $moved fine_ps] 20] 720.0 1e-9 "fine at the held code"
+    testing::expect_near [lindex [dict get $moved fine_ps] 0] 660.0 1e-9 "fine at 0"
+    testing::expect_near [lindex [dict get $moved fine_ps] 31] 753.0 1e-9 "fine at 31"
     testing::expect_near [dict get $moved replica_ps] 4300.0 1e-9 replica_ps
-    testing::expect_equal [lindex [dict get $moved driver] 3] {1.5 0.1 320.0 530.0} "planted row moved"
+    testing::expect_near [dict get $moved input_ps] 110.0 1e-9 input_ps
+    testing::expect_near [dict get $moved offset_ps] 5.0 1e-9 "offset kept"
+    testing::expect_equal [lindex [dict get $moved driver] 3] {1.5 0.1 320.0 530.0} "planted row on the held run"
     testing::expect_equal [lindex [dict get $moved driver] 0] {1.0 0.0 260.0 430.0} "other row moved alike"
+}
+
+proc model_tests::test_tables_at_temperature_refuses_other_coarse {} {
+    set held [list [dict create input_ps 110.0 coarse_ps 2950.0 fine_ps 720.0 near_ps 320.0 far_ps 530.0 \
+        replica_ps 4300.0 ctrl_ps 160.0]]
+    set fine_sweep {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend fine_sweep [dict create coarse 16 fine $code fine_ps 700.0]
+    }
+    set rows [dict get [linear_tables] driver]
+    testing::expect_error {tables::at_temperature [linear_tables] $held $fine_sweep $rows 12 20} \
+        "*fine sweep ran at coarse 16*" "sweep at another coarse code"
+    testing::expect_error {tables::at_temperature [linear_tables] $held [lrange $fine_sweep 0 30] $rows 16 20} \
+        "*no fine_ps at codes 31*" "sweep without code 31"
+    testing::expect_error {tables::at_temperature [linear_tables] $held $fine_sweep [lrange $rows 0 2] 16 20} \
+        "*no driver row at the planted net*" "no planted row"
+}
+
+proc model_tests::test_skew_at {} {
+    # 100 + 3000 + 700 + far - 4250
+    testing::expect_near [tables::skew_at [linear_tables] 16 16 1.0 0.0] -50.0 1e-9 "nominal net"
+    testing::expect_near [tables::skew_at [linear_tables] 20 12 1.5 0.1] 140.0 1e-9 "planted net"
+    testing::expect_error {tables::skew_at [linear_tables] 16 16 1.5 0.2} "*no driver row at 1.5 pF and 0.2 V*" "row missing"
 }
 
 proc model_tests::test_table_range_known_answer {} {
@@ -239,6 +276,134 @@ proc model_tests::test_drift_garbled_fails {} {
     testing::expect_error {tables::drift [model_tests::drift_output nan 16.7]} "*model_cold_skew_ps once*" "cold not a number"
     testing::expect_error {tables::drift "model_cold_skew_ps = 1.0\n"} "*model_hot_skew_ps once*" "hot missing"
     testing::expect_error {tables::drift "[model_tests::drift_output 1.0 2.0]model_hot_skew_ps = 3.0\n"} "*model_hot_skew_ps once*" "hot twice"
+}
+
+proc model_tests::track_output {} {
+    variable cases
+    set channel [open [file join $cases track_run.log] r]
+    set output [read $channel]
+    close $channel
+    return $output
+}
+
+proc model_tests::test_tracking_known_answer {} {
+    set figures [tracking::figures [track_output] track_supply {2 3 2 2}]
+    testing::expect_near [dict get $figures skew_ps] 3.4 1e-9 "window skew, from a negative minimum"
+    testing::expect_near [dict get $figures ramp_skew_ps] 9.2 1e-9 "skew while following"
+    testing::expect_near [dict get $figures lock_skew_ps] 2.675 1e-9 "skew at lock"
+    testing::expect_equal [dict get $figures fine_lock] 18 "fine at lock"
+    testing::expect_equal [dict get $figures fine_end] 16 "fine at the end"
+    testing::expect_equal [dict get $figures fine_low] 15 "lowest fine in the window"
+    testing::expect_equal [dict get $figures fine_high] 16 "highest fine in the window"
+    testing::expect_equal [dict get $figures steps_up] 3 "steps up"
+    testing::expect_equal [dict get $figures steps_down] 5 "steps down"
+    testing::expect_equal [dict get $figures limit] 0 "limit"
+    testing::expect_equal [dict get $figures coarse] 12 "coarse"
+}
+
+proc model_tests::test_tracking_largest_both_orders {} {
+    set negative [list [dict create min_skew -3.4 max_skew 1.7] [dict create min_skew -2.5 max_skew 2.9]]
+    testing::expect_near [tracking::largest $negative] 3.4 1e-9 "negative worst first"
+    testing::expect_near [tracking::largest [lreverse $negative]] 3.4 1e-9 "negative worst last"
+    set positive [list [dict create min_skew -1.0 max_skew 5.0] [dict create min_skew -4.0 max_skew 2.0]]
+    testing::expect_near [tracking::largest $positive] 5.0 1e-9 "positive worst first"
+    testing::expect_near [tracking::largest [lreverse $positive]] 5.0 1e-9 "positive worst last"
+    testing::expect_error {tracking::largest {}} "*no line*" "no lines"
+}
+
+proc model_tests::test_tracking_limit_counts {} {
+    set output [string map {"window 1 15 16 15 16 1 0 -3.400 1.700 0" "window 1 15 16 15 16 1 0 -3.400 1.700 1"} [track_output]]
+    testing::expect_equal [dict get [tracking::figures $output track_supply {2 3 2 2}] limit] 1 "limit in the last line"
+}
+
+proc model_tests::test_tracking_garbled_fails {} {
+    set output [track_output]
+    testing::expect_error {tracking::figures [string map {"-3.400 1.700" "-3.400 x"} $output] track_supply {2 3 2 2}} \
+        "*max_skew 'x'*not a number*" "garbled skew"
+    testing::expect_error {tracking::figures [string map {"window 1 15 16" "window 1 15 1x"} $output] track_supply {2 3 2 2}} \
+        "*last '1x'*not a number*" "garbled code"
+    testing::expect_error {tracking::figures [string map {"-3.400 1.700 0" "-3.400 1.700"} $output] track_supply {2 3 2 2}} \
+        "*eleven fields*" "short line"
+    testing::expect_error {tracking::figures [string map {"track ramp 2" "track wander 2"} $output] track_supply {2 3 2 2}} \
+        "*unknown phase*" "unknown phase"
+    testing::expect_error {tracking::figures [string map {"window 1 15 16" "window 1 14 16"} $output] track_supply {2 3 2 2}} \
+        "*window 1 starts at fine 14 after 15*" "codes that jump between lines"
+    testing::expect_error {tracking::figures [string map {"window 0 16 15 15 16" "window 0 16 15 16 16"} $output] \
+        track_supply {2 3 2 2}} "*window 0 has a low above its high*" "low above the codes"
+}
+
+proc model_tests::test_tracking_missing_fails {} {
+    set output [track_output]
+    set cut [join [lrange [split [string trim $output] "\n"] 0 end-1] "\n"]
+    testing::expect_error {tracking::figures $cut track_supply {2 3 2 2}} "*1 window, expected*2 window*" "window line missing"
+    testing::expect_error {tracking::figures $output track_supply {2 3 2 3}} "*expected*3 window*" "window shorter than asked"
+    testing::expect_error {tracking::figures [string map {"track_supply_locked = 1" "track_supply_locked = 0"} $output] \
+        track_supply {2 3 2 2}} "*did not lock*" "no lock"
+    testing::expect_error {tracking::figures $output track_temperature {2 3 2 2}} "*track_temperature_locked once*" "other run"
+    set bare [join [lsearch -all -inline -not [split $output "\n"] {track *}] "\n"]
+    testing::expect_error {tracking::figures $bare track_supply {2 3 2 2}} "*no tracking line*" "no lines"
+}
+
+# The model itself, with tables at two temperatures
+proc model_tests::temperature_run {cold hot} {
+    variable root
+    variable work
+    file mkdir $work
+    set image [file join $work temperature.vvp]
+    if {![file exists $image]} {
+        exec iverilog -g2012 -Wno-timescale -I [file join $root model] -o $image [file join $root model deskew_model.sv] \
+            [file join $root tests cases model_temperature_check.sv] 2>@1
+    }
+    return [exec vvp -n $image +cold=$cold +hot=$hot 2>@1]
+}
+
+proc model_tests::test_model_temperature_mix {} {
+    variable cases
+    file delete [file join $model_tests::work temperature.vvp]
+    set output [temperature_run [file join $cases model_tables_cold.txt] [file join $cases model_tables_hot.txt]]
+    set lines [regexp -all -inline -line {^at .*$} $output]
+    testing::expect_equal [llength $lines] 4 "temperatures printed"
+    set expected {
+        {0.0 0.000 100.000 2100.000 780.000 3500.000 2.000 440.000}
+        {42.5 42.500 105.000 2155.000 794.000 3450.000 3.000 460.000}
+        {85.0 85.000 110.000 2210.000 808.000 3400.000 4.000 480.000}
+        {100.0 85.000 110.000 2210.000 808.000 3400.000 4.000 480.000}
+    }
+    foreach line $lines want $expected {
+        set got [lmap {name value} [lrange [regexp -all -inline {\S+} $line] 0 end] {set value}]
+        foreach value $got reference $want {
+            testing::expect_near $value $reference 1e-3 "line '$line'"
+        }
+    }
+    testing::expect_equal [regexp -all -line {outside the tables' 0.0 to 85.0 C} $output] 2 "held at the edge, said once a model"
+}
+
+proc model_tests::write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+}
+
+proc model_tests::test_model_temperature_refuses_bad_tables {} {
+    variable cases
+    variable work
+    file mkdir $work
+    set cold [file join $cases model_tables_cold.txt]
+    set hot [file join $cases model_tables_hot.txt]
+    testing::expect_error {temperature_run $cold [file join $work none.txt]} "*cannot open tables*" "missing hot tables"
+    testing::expect_error {temperature_run [file join $work none.txt] $hot} "*cannot open tables*" "missing cold tables"
+    testing::expect_error {temperature_run $hot $cold} "*must be colder*" "tables swapped"
+
+    set source [open $hot r]
+    set lines [split [string trim [read $source]] "\n"]
+    close $source
+    set garbled [file join $work hot_garbled.txt]
+    write_lines $garbled [lmap line $lines {regsub {^(fine_ps( \S+){20}).*$} $line {\1}}]
+    testing::expect_error {temperature_run $cold $garbled} "*fine_ps holds fewer than 32 values*" "short fine table"
+    write_lines $garbled [lmap line $lines {regsub {^(driver \S+) 0.200} $line {\1 0.150}}]
+    testing::expect_error {temperature_run $cold $garbled} "*different driver rows*" "other driver rows"
+    write_lines $garbled [lmap line $lines {regsub {^vdd 1.8$} $line {vdd 1.62}}]
+    testing::expect_error {temperature_run $cold $garbled} "*different supplies*" "other supply"
 }
 
 testing::run_namespace model_tests
