@@ -225,7 +225,8 @@ proc bench::model {dir header netlist} {
     set drift [tables::drift $output]
 
     # tracking through a supply ramp at the corner, and through 0 to 85 C
-    set counts [list $tracking::lead_wakes $tracking::ramp_wakes $tracking::settle_wakes $tracking::window_wakes]
+    set counts [list $tracking::lead_intervals $tracking::ramp_intervals $tracking::settle_intervals \
+        $tracking::window_intervals]
     set output [bench::icarus $dir [list +tables=$corner_file {*}[tracking::arguments] {*}$planted \
         +ramp=supply +ramp_drop=$tracking::ramp_drop_v]]
     bench::write [file join $dir track_supply.log] $output

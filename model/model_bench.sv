@@ -144,7 +144,7 @@ module model_bench;
   string ramp;
   string cold_path;
   string hot_path;
-  int    wake_cycles;
+  int    interval_cycles;
   int    ramp_cycle;
   int    ramp_total;
   real   ramp_drop_v;
@@ -172,8 +172,8 @@ module model_bench;
   real skew_low;
   real skew_high;
 
-  task follow(input string phase, input int wakes);
-    for (int wake = 0; wake < wakes; wake++) begin
+  task follow(input string phase, input int intervals);
+    for (int interval = 0; interval < intervals; interval++) begin
       first_fine = fine;
       low_fine = fine;
       high_fine = fine;
@@ -181,7 +181,7 @@ module model_bench;
       steps_down = 0;
       skew_low = 1e9;
       skew_high = -1e9;
-      repeat (wake_cycles) begin
+      repeat (interval_cycles) begin
         @(posedge clk_in);
         #15;
         cycle_skew_ps = (feedback_time - ref_time) * 1e3;
@@ -204,7 +204,7 @@ module model_bench;
             set_ramp(real'(ramp_cycle) / ramp_total);
         end
       end
-      $display("track %s %0d %0d %0d %0d %0d %0d %0d %.3f %.3f %0d", phase, wake, first_fine, fine,
+      $display("track %s %0d %0d %0d %0d %0d %0d %0d %.3f %.3f %0d", phase, interval, first_fine, fine,
                low_fine, high_fine, steps_up, steps_down, skew_low, skew_high, track_limit === 1'b1);
     end
   endtask
@@ -212,17 +212,17 @@ module model_bench;
   task automatic tracking;
     int  code;
     int  lead;
-    int  ramp_wakes;
+    int  ramp_intervals;
     int  settle;
     int  window;
 
     if (!$value$plusargs("ramp=%s", ramp) || !(ramp == "supply" || ramp == "temperature"))
       $fatal(1, "model bench: tracking needs +ramp=supply or +ramp=temperature");
     if (!$value$plusargs("interval=%d", code) || code < 0 || code > 3
-        || !$value$plusargs("lead=%d", lead) || !$value$plusargs("ramp_wakes=%d", ramp_wakes)
+        || !$value$plusargs("lead=%d", lead) || !$value$plusargs("ramp_intervals=%d", ramp_intervals)
         || !$value$plusargs("settle=%d", settle) || !$value$plusargs("window=%d", window)
-        || lead < 1 || ramp_wakes < 1 || settle < 1 || window < 1)
-      $fatal(1, "model bench: tracking needs +interval, +lead, +ramp_wakes, +settle and +window");
+        || lead < 1 || ramp_intervals < 1 || settle < 1 || window < 1)
+      $fatal(1, "model bench: tracking needs +interval, +lead, +ramp_intervals, +settle and +window");
     if (ramp == "supply") begin
       if (!$value$plusargs("ramp_drop=%f", ramp_drop_v))
         $fatal(1, "model bench: a supply ramp needs +ramp_drop");
@@ -238,19 +238,19 @@ module model_bench;
     set_ramp(0.0);
 
     search();
-    report_search(ramp == "supply" ? "track_supply" : "track_temperature");
+    report_search(ramp == "supply" ? "track_supply_lock" : "track_temperature_lock");
 
     // 16 cycles times 16 to the interval code
-    wake_cycles = 16 << (4 * code);
+    interval_cycles = 16 << (4 * code);
     ramp_cycle = 0;
-    ramp_total = ramp_wakes * wake_cycles;
+    ramp_total = ramp_intervals * interval_cycles;
     if (ramp_total % RAMP_STEP_CYCLES != 0)
       $fatal(1, "model bench: a ramp of %0d cycles is no whole number of %0d-cycle steps", ramp_total, RAMP_STEP_CYCLES);
     last_fine = fine;
     track_interval = 2'(code);
     track = 1'b1;
     follow("lead", lead);
-    follow("ramp", ramp_wakes);
+    follow("ramp", ramp_intervals);
     follow("settle", settle);
     follow("window", window);
   endtask

@@ -2,10 +2,10 @@
 
 namespace eval tracking {
     variable interval_code 2
-    variable lead_wakes 4
-    variable ramp_wakes 32
-    variable settle_wakes 8
-    variable window_wakes 4
+    variable lead_intervals 4
+    variable ramp_intervals 32
+    variable settle_intervals 8
+    variable window_intervals 4
     variable ramp_drop_v 0.1
     variable phases {lead ramp settle window}
 }
@@ -13,12 +13,12 @@ namespace eval tracking {
 # Plusargs of a tracking run, less the ramp's own
 proc tracking::arguments {} {
     variable interval_code
-    variable lead_wakes
-    variable ramp_wakes
-    variable settle_wakes
-    variable window_wakes
-    return [list +mode=track +interval=$interval_code +lead=$lead_wakes +ramp_wakes=$ramp_wakes \
-        +settle=$settle_wakes +window=$window_wakes]
+    variable lead_intervals
+    variable ramp_intervals
+    variable settle_intervals
+    variable window_intervals
+    return [list +mode=track +interval=$interval_code +lead=$lead_intervals +ramp_intervals=$ramp_intervals \
+        +settle=$settle_intervals +window=$window_intervals]
 }
 
 # Lines "track PHASE INDEX FIRST LAST LOW HIGH UP DOWN MIN_SKEW MAX_SKEW LIMIT",
@@ -99,20 +99,20 @@ proc tracking::summary {pairs} {
 # over the window, the codes and steps, and the largest skew while the ramp
 # ran and the tracking settled
 proc tracking::figures {output prefix counts} {
-    set locked [tables::printed $output ${prefix}_locked]
+    set locked [tables::printed $output ${prefix}_lock_locked]
     if {$locked != 1} {
         error "tracking: the model did not lock before its $prefix run"
     }
-    set start [tables::printed $output ${prefix}_fine]
+    set start [tables::printed $output ${prefix}_lock_fine]
     set lines [tracking::lines $output]
     tracking::check $lines $counts $start
 
     set window [lmap line $lines {expr {[dict get $line phase] eq "window" ? $line : [continue]}}]
     set following [lmap line $lines {expr {[dict get $line phase] in {ramp settle} ? $line : [continue]}}]
     return [dict create \
-        coarse [tables::printed $output ${prefix}_coarse] \
+        coarse [tables::printed $output ${prefix}_lock_coarse] \
         fine_lock $start \
-        lock_skew_ps [tables::printed $output ${prefix}_skew_ps] \
+        lock_skew_ps [tables::printed $output ${prefix}_lock_skew_ps] \
         skew_ps [tracking::largest $window] \
         ramp_skew_ps [tracking::largest $following] \
         fine_end [dict get [lindex $lines end] last] \

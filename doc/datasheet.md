@@ -299,11 +299,13 @@ and CLK_CTRL runs. The model needs model/deskew_tables.svh on the include path.
 | TILE_NET_PF | the tile net's capacitance, which sets the driver's delay |
 | load_tables(path) | reads another corner's tables during the run |
 | set_load(pf) | changes the tile net's capacitance during the run |
+| load_temperature_tables(cold, hot) | reads one corner's tables at 0 and 85 C |
+| set_temperature(celsius) | puts every delay at its linear mix between those two, during the run |
 
 The chip's own net model goes between CLK_TILE and CLK_FB. Where the chip has
 none, deskew_tile_net_model adds the delay of the 200 ohm bench net of the
 same capacitance. VDD_DRV below VDD lengthens the driver's delay as the tables
-give it for 0 and 100 mV. Loads from 0.5 to 2.0 pF are tabled, and outside
+give it for 0, 100, 150 and 200 mV. Loads from 0.5 to 2.0 pF are tabled, and outside
 them the model holds the nearest row and prints a line once. Below 90% of
 the tables' VDD, or with less than 1 uA into IBIAS, every output goes unknown.
 

@@ -503,7 +503,7 @@ extracted fine_line and bpd are in them. Five runs make them, two at a time:
 | coarse | tile path alone (clock input, bias, DAC, coarse line, extracted fine line, driver, planted net), coarse codes 31 to 0 at fine 16, each held two cycles | coarse_ps per code |
 | fine | the same, fine codes 0 to 31 at coarse 16 | fine_ps per code |
 | anchor | whole channel at 16, 16 on the planted net, detector enabled | input_ps, coarse and fine at mid-code, driver, replica_ps, ctrl_ps |
-| driver | tile driver into 0.5, 1.0, 1.5 and 2.0 pF nets on VDD and 100 mV below | driver rows, moved so the planted row equals the anchor's |
+| driver | tile driver into 0.5, 1.0, 1.5 and 2.0 pF nets on VDD and 100, 150 and 200 mV below | driver rows, moved so the planted row equals the anchor's |
 | detector | the bpd bench's deck | offset_ps, resolve_ps |
 
 Each coarse code is held two cycles and measured on the second, because the
@@ -524,15 +524,85 @@ The same bench runs the model on the planted tile, and the calibrate deck on
 transistors beside the table runs, and compares the CLK_IN to CLK_FB delay
 over the four held cycles after LOCKED. Each side finds its own codes, so an
 error in where the model locks (the detector's offset, for one) shows in
-delay_error_ps. For the drift, the whole channel runs at the model's locked
-codes at 0 and 85 C, and those delays replace the tables' entries. The model
-then holds its codes on the 0 C tables and on the 85 C tables, and drift_ps
-is the held skew at 85 C less the held skew at 0 C, both from that one model
-run (skew_cold_ps and skew_hot_ps). A tile that gets later as it warms
-therefore gives a positive drift.
+delay_error_ps.
 
-The sweep, the lock and the drift share one bench, so the tables are built
-once a corner. The planted coarse DAC fault therefore reruns the whole model
+### Tables at 0 and 85 C
+
+Once the model has locked at the corner, the bench writes tables at 0 and
+85 C around the model's codes. Three runs at each temperature make them:
+
+| Run | Circuit | Gives |
+|---|---|---|
+| cold, hot | whole channel on the planted net, held at the model's locked codes | every delay at those codes, as the anchor run does at mid-code |
+| cold_fine, hot_fine | tile path alone, fine codes 0 to 31 at the locked coarse code | fine_ps per code, moved onto the held run's value at the locked fine code |
+| cold_driver, hot_driver | the driver run | driver rows, moved so the planted row equals the held run's driver |
+
+The coarse codes other than the locked one are not run again and move by as
+much as the locked code did, so a search at 0 C sees a consistent coarse
+line. The detector keeps the corner's decision point and resolution time at
+both temperatures. A bench loads both files with
+load_temperature_tables(cold, hot), and set_temperature(celsius) then puts
+every delay, driver row included, at its linear mix between them, for the
+channel and the tile net model alike. A temperature outside the two is held
+at the nearer file, with one line printed. A missing or garbled file, two
+files at one temperature, or files with different supplies or driver grids
+stop the simulation.
+
+For the drift, the model holds its locked codes at 0 C and then at 85 C, and
+drift_ps is the held skew at 85 C less the held skew at 0 C, both from that
+one model run (skew_cold_ps and skew_hot_ps). A tile that gets later as it
+warms therefore gives a positive drift. At the locked codes every delay of
+these tables is the held run's, so the fine sweeps leave the figure as the
+held runs give it.
+
+### Tracking on the model
+
+The bench runs tracking twice a corner, with the controller's RTL and
+TRACK_INTERVAL at 10, so N = 4096. This is the interval for which the
+tracking budgets are set (3.7 uA of detector current), and the model is cheap
+enough in Icarus to run it. Each run locks from reset on the planted net,
+raises TRACK, and then runs four stretches of N cycles at the lock's
+conditions, 32 stretches of ramp, 8 to settle and 4 as the window.
+
+| Run | Lock | Ramp |
+|---|---|---|
+| supply | on the corner's tables, 100 mV planted drop | VDD_DRV (and VDD_FB, which the model ignores) a further 100 mV down, to 200 mV below VDD |
+| temperature | at 0 C on the tables at 0 and 85 C | 0 to 85 C |
+
+The ramp moves every 16 cycles, 15 ns after CLK_IN rises, where no edge is in
+flight. It lasts 131072 cycles, 2.6 ms at 50 MHz. Tracking moves the fine
+code at most one step a wake, one step (about 4 ps) in 82 us, or about
+48 ps a millisecond. The supply ramp moves the skew at the lock codes by 20 ps
+at tt (track_supply_untracked_ps), a step every 6 wakes, so tracking follows
+it with room to spare. A chip's temperature changes over seconds, so the
+temperature ramp is far steeper than a real one, and because the model has
+no time constant longer than a cycle a slower ramp gives the same figure.
+
+The figure of each run is the largest |skew| (CLK_FB less REF, at every
+reference cycle) over the window, which starts 8 stretches after the ramp
+ends. The model's decisions are clean, so at balance the fine code dithers
+between two neighbours one step a wake, and the window holds both. Rows
+track_model_supply and track_model_temperature hold it to 30 ps at every
+corner and 15 ps at tt. The run prints one line every N cycles, which
+model/lib/tracking.tcl checks and reduces to these figures:
+
+| Figure (track_supply_ or track_temperature_) | Meaning |
+|---|---|
+| coarse, fine_lock, lock_skew_ps | codes and held skew after the search |
+| untracked_ps | skew move of the ramp at the lock codes, from the tables, without tracking |
+| fine_end, fine_low, fine_high | fine code at the end, and the lowest and highest in the window |
+| steps_up, steps_down | fine steps over the whole run |
+| limit | TRACK_LIMIT at the end |
+| ramp_skew_ps | largest skew over the ramp and the settling |
+| skew_ps | largest skew over the window, the rows' figure |
+
+The model has one decision point and no noise, so these runs show neither a
+chain offset that the two detector states would disagree on nor a code that
+chance agreement walks away. They show that the wake, the accumulator and
+the fine step hold the skew through a slow drift at every corner.
+
+The sweep, the lock, the drift and tracking share one bench, so the tables
+are built once a corner. The planted coarse DAC fault therefore reruns the whole model
 bench at ss_cold.
 
 The model does not carry the VSN line's settling, so its coarse search sees
