@@ -231,10 +231,11 @@ proc bench::model {dir header netlist} {
         +ramp=supply +ramp_drop=$tracking::ramp_drop_v]]
     bench::write [file join $dir track_supply.log] $output
     set track(supply) [tracking::figures $output track_supply $counts]
+    set coarse_lock [dict get $track(supply) coarse]
     set fine_lock [dict get $track(supply) fine_lock]
     dict set track(supply) untracked_ps [expr {
-        [tables::skew_at $tables $coarse $fine_lock $tables::planted_cnet_pf [expr {$drop + $tracking::ramp_drop_v}]]
-        - [tables::skew_at $tables $coarse $fine_lock $tables::planted_cnet_pf $drop]}]
+        [tables::skew_at $tables $coarse_lock $fine_lock $tables::planted_cnet_pf [expr {$drop + $tracking::ramp_drop_v}]]
+        - [tables::skew_at $tables $coarse_lock $fine_lock $tables::planted_cnet_pf $drop]}]
 
     set output [bench::icarus $dir [list +tables=$corner_file {*}[tracking::arguments] {*}$planted \
         +ramp=temperature +cold=$path(cold) +hot=$path(hot) +temp_from=0 +temp_to=85]]
@@ -274,9 +275,14 @@ proc bench::model {dir header netlist} {
     bench::say skew_hot_ps [dict get $drift hot_ps]
     bench::say drift_ps [dict get $drift drift_ps]
     foreach ramp {supply temperature} {
+        if {[dict get $track($ramp) locked] != 1} {
+            puts "tracking $ramp: the model did not lock before tracking, so the run gives no skew"
+        }
         foreach name {coarse fine_lock lock_skew_ps untracked_ps fine_end fine_low fine_high steps_up steps_down \
                 limit ramp_skew_ps skew_ps} {
-            bench::say track_${ramp}_$name [dict get $track($ramp) $name]
+            if {[dict exists $track($ramp) $name]} {
+                bench::say track_${ramp}_$name [dict get $track($ramp) $name]
+            }
         }
     }
 }

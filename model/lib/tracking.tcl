@@ -98,21 +98,24 @@ proc tracking::summary {pairs} {
 # Figures of one run: the lock before tracking, the largest skew either way
 # over the window, the codes and steps, and the largest skew while the ramp
 # ran and the tracking settled
+# Without a lock the run has nothing to track, so only the lock's figures
+# come back and the rows on the window's skew find no figure.
 proc tracking::figures {output prefix counts} {
-    set locked [tables::printed $output ${prefix}_lock_locked]
-    if {$locked != 1} {
-        error "tracking: the model did not lock before its $prefix run"
-    }
     set start [tables::printed $output ${prefix}_lock_fine]
+    set lock [dict create \
+        locked [tables::printed $output ${prefix}_lock_locked] \
+        coarse [tables::printed $output ${prefix}_lock_coarse] \
+        fine_lock $start \
+        lock_skew_ps [tables::printed $output ${prefix}_lock_skew_ps]]
+    if {[dict get $lock locked] != 1} {
+        return $lock
+    }
     set lines [tracking::lines $output]
     tracking::check $lines $counts $start
 
     set window [lmap line $lines {expr {[dict get $line phase] eq "window" ? $line : [continue]}}]
     set following [lmap line $lines {expr {[dict get $line phase] in {ramp settle} ? $line : [continue]}}]
-    return [dict create \
-        coarse [tables::printed $output ${prefix}_lock_coarse] \
-        fine_lock $start \
-        lock_skew_ps [tables::printed $output ${prefix}_lock_skew_ps] \
+    return [dict merge $lock [dict create \
         skew_ps [tracking::largest $window] \
         ramp_skew_ps [tracking::largest $following] \
         fine_end [dict get [lindex $lines end] last] \
@@ -120,7 +123,7 @@ proc tracking::figures {output prefix counts} {
         fine_high [tcl::mathfunc::max {*}[lmap line $window {dict get $line high}]] \
         steps_up [tcl::mathop::+ {*}[lmap line $lines {dict get $line up}]] \
         steps_down [tcl::mathop::+ {*}[lmap line $lines {dict get $line down}]] \
-        limit [tcl::mathfunc::max {*}[lmap line $lines {dict get $line limit}]]]
+        limit [tcl::mathfunc::max {*}[lmap line $lines {dict get $line limit}]]]]
 }
 
 # Largest |skew| over some lines

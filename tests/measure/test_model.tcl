@@ -299,6 +299,7 @@ proc model_tests::test_tracking_known_answer {} {
     testing::expect_equal [dict get $figures steps_down] 5 "steps down"
     testing::expect_equal [dict get $figures limit] 0 "limit"
     testing::expect_equal [dict get $figures coarse] 12 "coarse"
+    testing::expect_equal [dict get $figures locked] 1 "locked"
 }
 
 proc model_tests::test_tracking_largest_both_orders {} {
@@ -337,9 +338,11 @@ proc model_tests::test_tracking_missing_fails {} {
     set cut [join [lrange [split [string trim $output] "\n"] 0 end-1] "\n"]
     testing::expect_error {tracking::figures $cut track_supply {2 3 2 2}} "*1 window, expected*2 window*" "window line missing"
     testing::expect_error {tracking::figures $output track_supply {2 3 2 3}} "*expected*3 window*" "window shorter than asked"
-    testing::expect_error {tracking::figures [string map {"track_supply_lock_locked = 1" "track_supply_lock_locked = 0"} $output] \
-        track_supply {2 3 2 2}} "*did not lock*" "no lock"
-    testing::expect_error {tracking::figures $output track_temperature {2 3 2 2}} "*track_temperature_lock_locked once*" "other run"
+    set unlocked [tracking::figures [string map {"track_supply_lock_locked = 1" "track_supply_lock_locked = 0"} $output] \
+        track_supply {2 3 2 2}]
+    testing::expect_equal [dict exists $unlocked skew_ps] 0 "window skew without a lock"
+    testing::expect_equal [dict get $unlocked fine_lock] 18 "fine code without a lock"
+    testing::expect_error {tracking::figures $output track_temperature {2 3 2 2}} "*track_temperature_lock_fine once*" "other run"
     set bare [join [lsearch -all -inline -not [split $output "\n"] {track *}] "\n"]
     testing::expect_error {tracking::figures $bare track_supply {2 3 2 2}} "*no tracking line*" "no lines"
 }
