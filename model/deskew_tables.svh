@@ -297,22 +297,22 @@ function automatic real mix(input real cold, input real hot, input real share);
 endfunction
 
 function automatic void set_temperature(input real celsius);
-  real held;
+  real clamped;
   real share;
 
   if (!temperature_tables)
     $fatal(1, "deskew model: set_temperature needs tables at two temperatures");
-  held = celsius;
-  if (held < pair_temp[0] || held > pair_temp[1]) begin
+  clamped = celsius;
+  if (clamped < pair_temp[0] || clamped > pair_temp[1]) begin
     if (!temperature_reported)
       $display("deskew model: %.1f C is outside the tables' %.1f to %.1f C, held at their edge",
                celsius, pair_temp[0], pair_temp[1]);
     temperature_reported = 1'b1;
-    held = held < pair_temp[0] ? pair_temp[0] : pair_temp[1];
+    clamped = clamped < pair_temp[0] ? pair_temp[0] : pair_temp[1];
   end
-  share = (held - pair_temp[0]) / (pair_temp[1] - pair_temp[0]);
+  share = (clamped - pair_temp[0]) / (pair_temp[1] - pair_temp[0]);
 
-  table_temp = held;
+  table_temp = clamped;
   input_ps = mix(pair_input_ps[0], pair_input_ps[1], share);
   for (int code = 0; code < CODES; code++) begin
     coarse_ps[code] = mix(pair_coarse_ps[0][code], pair_coarse_ps[1][code], share);
