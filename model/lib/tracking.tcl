@@ -1,7 +1,7 @@
 # Tracking runs of the model: their lines, and the skew once a ramp has been followed
 
 namespace eval tracking {
-    variable interval_code 2
+    variable interval_code 1
     variable lead_intervals 4
     variable ramp_intervals 32
     variable settle_intervals 8

@@ -558,11 +558,14 @@ held runs give it.
 ### Tracking on the model
 
 The bench runs tracking twice a corner, with the controller's RTL and
-TRACK_INTERVAL at 10, so N = 4096. This is the interval for which the
-tracking budgets are set (3.7 uA of detector current), and the model is cheap
-enough in Icarus to run it. Each run locks from reset on the planted net,
-raises TRACK, and then runs four stretches of N cycles at the lock's
-conditions, 32 stretches of ramp, 8 to settle and 4 as the window.
+TRACK_INTERVAL at 01, so N = 256. The model has no time constant longer than
+a cycle, so its figure is set by how far the ramp moves the skew in one
+interval and not by N itself. On the ss_cold tables the window's figures were
+the same to 1 fs with N = 16, 256 and 4096 and the ramp over 32 intervals,
+and a run takes about half a CPU second at N = 256 against 8 at 4096. Each
+run locks from reset on the planted net, raises TRACK, and then runs 4
+intervals of N cycles at the lock's conditions, 32 of ramp, 8 to settle and
+4 as the window.
 
 | Run | Lock | Ramp |
 |---|---|---|
@@ -570,13 +573,12 @@ conditions, 32 stretches of ramp, 8 to settle and 4 as the window.
 | temperature | at 0 C on the tables at 0 and 85 C | 0 to 85 C |
 
 The ramp moves every 16 cycles, 15 ns after CLK_IN rises, where no edge is in
-flight. It lasts 131072 cycles, 2.6 ms at 50 MHz. Tracking moves the fine
-code at most one step a wake, one step (about 4 ps) in 82 us, or about
-48 ps a millisecond. The supply ramp moves the skew at the lock codes by 20 ps
-at tt (track_supply_untracked_ps), a step every 6 wakes, so tracking follows
-it with room to spare. A chip's temperature changes over seconds, so the
-temperature ramp is far steeper than a real one, and because the model has
-no time constant longer than a cycle a slower ramp gives the same figure.
+flight. Tracking moves the fine code at most one step a wake, so it keeps up
+with a skew that moves by less than one fine step (about 4 ps) an interval.
+The supply ramp moves the skew at the lock codes by 20 ps at tt and 65 ps at
+ss_cold (track_supply_untracked_ps), 0.6 and 2.0 ps an interval. At
+N = 4096 the same ramp would take 2.6 ms against the 48 ps a millisecond that
+tracking follows there, and a chip's temperature changes over seconds.
 
 The figure of each run is the largest |skew| (CLK_FB less REF, at every
 reference cycle) over the window, which starts 8 stretches after the ramp
