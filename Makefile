@@ -94,9 +94,9 @@ range fine bpd paths: $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # Model tables from block runs, the model's lock against the transistors',
-# its drift and the planted-skew sweep on the model
+# its drift, tracking and the planted-skew sweep on the model
 model: $(COSIM) $(LAYOUTS)
-	@echo "$@: tables, model and transistor lock, drift and sweep at $(CORNER), about 15 CPU minutes"
+	@echo "$@: tables, model and transistor lock, drift, tracking and sweep at $(CORNER), about 15 CPU minutes"
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0
 
 # Typical tables that the logic bench reads, from a model run at tt

@@ -490,7 +490,7 @@ net's own delay, driver_far less driver_near, on the way to CLK_FB. The
 detector decides when the later of REF and CLK_FB rises: LATE if CLK_FB is
 more than offset_ps behind REF, else EARLY, resolve_ps after that edge. It
 rests when both are low, and BPD_EN low holds it at rest. CLK_CTRL is the
-inverted CLK_IN, ctrl_ps later, gated by BPD_EN through the same latch as in
+inverted CLK_IN, ctrl_ps later, gated by CLK_EN through the same latch as in
 the clock input. Below 90% of the tables' VDD, or with less than 1 uA of bias,
 the outputs go unknown.
 
@@ -581,7 +581,7 @@ N = 4096 the same ramp would take 2.6 ms against the 48 ps a millisecond that
 tracking follows there, and a chip's temperature changes over seconds.
 
 The figure of each run is the largest |skew| (CLK_FB less REF, at every
-reference cycle) over the window, which starts 8 stretches after the ramp
+reference cycle) over the window, which starts 8 intervals after the ramp
 ends. The model's decisions are clean, so at balance the fine code dithers
 between two neighbours one step a wake, and the window holds both. Rows
 track_model_supply and track_model_temperature hold it to 30 ps at every
@@ -598,14 +598,40 @@ model/lib/tracking.tcl checks and reduces to these figures:
 | ramp_skew_ps | largest skew over the ramp and the settling |
 | skew_ps | largest skew over the window, the rows' figure |
 
+| Corner | Ramp | Skew move without tracking (ps) | Fine code at lock, in the window | Largest skew while following (ps) | Largest skew in the window (ps) |
+|---|---|---|---|---|---|
+| tt | supply | 20.0 | 18, 12 and 13 | 4.06 | 3.64 |
+| tt | temperature | 9.8 | 19, 15 and 16 | 3.78 | 1.90 |
+| ss_cold | supply | 65.2 | 19, 2 and 3 | 11.31 | 7.80 |
+| ss_cold | temperature | 16.0 | 20, 15 and 16 | 9.89 | 7.97 |
+| ff_hot | supply | 7.3 | 22, 19 and 20 | 3.37 | 2.41 |
+| ff_hot | temperature | 11.5 | 19, 15 and 16 | 3.67 | 1.63 |
+
+These are the model bench's runs on the nominal sample at each corner
+(`make model CORNER=...`), with tables from the extracted fine_line and bpd.
+No run raised TRACK_LIMIT. At ss_cold the window holds the detector's
++5.3 ps offset on top of the dither, which is why both figures there are near
+8 ps. The same run shows that a further 100 mV of tile supply droop at
+ss_cold walks the fine code 16 steps down, to within 2 codes of the end, so
+the room that the held fine code keeps for tracking is used up by that droop
+alone. At ff_hot the 0 C search ends at coarse 14, one above the corner's
+lock, and tracking leaves the coarse code there, as it must.
+
 The model has one decision point and no noise, so these runs show neither a
 chain offset that the two detector states would disagree on nor a code that
 chance agreement walks away. They show that the wake, the accumulator and
 the fine step hold the skew through a slow drift at every corner.
 
+The runs at 0 and 85 C cost about 2 CPU minutes a corner more than the
+held runs alone did. On one pass of the tt decks, two at a time on a machine
+shared with other simulations, the held runs took 27 CPU seconds each (32
+with four held cycles), the fine sweeps 75 and 73, and the driver runs 4
+each, while the corner's own fine sweep took 80 there and 64 on a quiet
+machine. The two tracking runs take about half a CPU second each in Icarus.
+
 The sweep, the lock, the drift and tracking share one bench, so the tables
-are built once a corner. The planted coarse DAC fault therefore reruns the whole model
-bench at ss_cold.
+are built once a corner. The planted coarse DAC fault therefore reruns the
+whole model bench at ss_cold.
 
 The model does not carry the VSN line's settling, so its coarse search sees
 each code settled where the transistors see it a third of a code late (F5),
