@@ -4,7 +4,7 @@ Detector offset with the real REF and planted CLK_FB edges
 .include spice/tile_driver.spice
 .include spice/replica_driver.spice
 .option num_threads=1 reltol=1e-4
-.param shift=0 enable={vdd}
+.param shift=0 start=0.5n enable={vdd} wake=1
 
 * supplies, VDD_FB tied to the driver supply
 VDD VDD 0 {vdd}
@@ -14,8 +14,8 @@ VFB VDD_DRV VDD_FB 0
 
 * identical sources, the tile one shifted. The edges come early in each run,
 * because every step of the grid costs time, also before them.
-VCLKR CLKR 0 pulse(0 {vdd} 0.5n 100p 100p 9.9n 20n)
-VCLKT CLKT 0 pulse(0 {vdd} {0.5n+shift} 100p 100p 9.9n 20n)
+VCLKR CLKR 0 pulse(0 {vdd} {start} 100p 100p 9.9n 20n)
+VCLKT CLKT 0 pulse(0 {vdd} {start+shift} 100p 100p 9.9n 20n)
 XSRCR CLKR 0 0 VDDSRC VDDSRC IN_REP sky130_fd_sc_hd__buf_2
 XSRCT CLKT 0 0 VDDSRC VDDSRC IN_TILE sky130_fd_sc_hd__buf_2
 
@@ -28,8 +28,9 @@ Cwire_fb CLK_FB 0 3f
 XREP IN_REP REF VDD 0 replica_driver
 Cwire_ref REF 0 3f
 
-* detector and its loads
-VEN BPD_EN 0 {enable}
+* detector and its loads, enabled through a kit buffer as in the channel
+VEN EN_SOURCE 0 pwl(0 {enable} {wake} {enable} {wake+20p} {vdd})
+XEN EN_SOURCE 0 0 VDDSRC VDDSRC BPD_EN sky130_fd_sc_hd__buf_1
 XBPD REF CLK_FB BPD_EN LATE EARLY VDD VDD_FB 0 bpd
 XLL LATE 0 0 VDD VDD LATE_OUT sky130_fd_sc_hd__inv_1
 XLE EARLY 0 0 VDD VDD EARLY_OUT sky130_fd_sc_hd__inv_1
@@ -38,7 +39,7 @@ Cwire_early EARLY 0 5f
 
 .control
 set num_threads=1
-save CLK_FB REF LATE EARLY VDD VDD_DRV
+save CLK_FB REF LATE EARLY VDD VDD_DRV BPD_EN
 
 * Loop state lives in shell variables, because every tran opens a new plot.
 
@@ -163,5 +164,34 @@ let ref_shift = (t_ref_off - $t_ref_on)*1e12
 let fb_shift = (t_fb_off - $t_fb_on)*1e12
 echo "ref_shift_ps = $&ref_shift"
 echo "fb_shift_ps = $&fb_shift"
+set t_ref_off = "$&t_ref_off"
+set t_fb_off = "$&t_fb_off"
+
+* Wake from the disabled state, BPD_EN's source 4 ns ahead of the clocks.
+* A tracking wake raises BPD_EN at a CLK_CTRL rising edge, about 12 ns ahead
+* of the next compared edges, so this leaves the detector less time to settle
+* than a wake does. At ss_cold it has not quite settled 3.3 ns after the rise.
+alterparam start = 4.5n
+alterparam wake = 0.5n
+reset
+tran 4p 9.5n
+meas tran t_woken when v(bpd_en)=$vh rise=1
+meas tran t_ref_wake when v(ref)=$vh rise=1
+meas tran t_fb_wake when v(clk_fb)=$vdh rise=1
+meas tran late_wake max v(late) from=5n to=9.5n
+meas tran early_wake max v(early) from=5n to=9.5n
+let woken_ahead = (t_ref_wake - t_woken)*1e9
+let decided = max(late_wake, early_wake) gt $vh
+echo "wake_ahead_ns = $&woken_ahead"
+
+* The figures stand only if the woken detector decided on these edges
+if decided
+  let ref_shift_rise = (t_ref_wake - 4e-9 - $t_ref_off)*1e12
+  let fb_shift_rise = (t_fb_wake - 4e-9 - $t_fb_off)*1e12
+  echo "ref_shift_rise_ps = $&ref_shift_rise"
+  echo "fb_shift_rise_ps = $&fb_shift_rise"
+else
+  echo "wake: the detector made no decision after BPD_EN rose"
+end
 .endc
 .end
