@@ -89,6 +89,13 @@ hold: $(COSIM) $(LAYOUTS)
 	@echo "$@: whole channel on transistors at $(CORNER), nominal sample, about 5 CPU minutes"
 	$(SIGNOFF) sim benches/long.toml $@ --corner $(CORNER) --samples 0
 
+# Tracking through a tile supply droop after lock, N = 16. CI runs it at tt;
+# each corner keeps its own run folder
+.PHONY: track
+track: $(COSIM) $(LAYOUTS)
+	@echo "$@: whole channel on transistors at $(CORNER), lock and about six wakes, about 12 CPU minutes"
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --out build/track/$(CORNER)
+
 range fine bpd paths: $(LAYOUTS)
 	@echo "$@: $(BENCH_ABOUT_$@) at $(CORNER), nominal sample"
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0

@@ -2,7 +2,7 @@
 
 namespace eval posts_tests {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable scripts {calibrate_post.tcl range_post.tcl fine_post.tcl reset_after_lock_post.tcl hold_post.tcl}
+    variable scripts {calibrate_post.tcl range_post.tcl fine_post.tcl reset_after_lock_post.tcl hold_post.tcl track_post.tcl}
 }
 
 proc posts_tests::run {script folder} {
