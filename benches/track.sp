@@ -2,6 +2,8 @@
 .param tile_cnet=1.5p
 .param drv_supply={vdd_drv}
 .include benches/channel.spice
+* KLU gave the same figures as Sparse at tt in 7 % less CPU
+.option klu
 
 .control
 set num_threads=1
@@ -35,6 +37,16 @@ let followed = 0
 if v(locked)[last] > 0.5
   let locked_at = time[last]
 
+  * LOCKED can be seen a little before BPD_EN's buffer has fallen
+  if v(bpd_en)[last] > half
+    let give_up = time[last] + 20n
+    delete all
+    stop when v(bpd_en) < $&half
+    stop when time > $&give_up
+    resume
+    let last = length(time) - 1
+  end
+
   * first wake, within N cycles of lock
   let give_up = time[last] + 800n
   delete all
@@ -55,15 +67,15 @@ if v(locked)[last] > 0.5
   end
 end
 
-* The droop starts two cycles after the first wake, once its step has
-* landed, and takes 200 ns as in the hold bench. Tracking moves one fine step
+* The droop starts a cycle after the first wake, whose step has landed by
+* then, and takes 200 ns as in the hold bench. Tracking moves one fine step
 * in 16 cycles at most, so the 9 ps that 50 mV gives at tt arrives about four
-* times faster than tracking can follow, and the next wake decides on the
-* whole droop.
+* times faster than tracking can follow, and the droop is over before the
+* next wake takes its first decision.
 if wake_end > 0
   let supply = v(vdd_drv)[last]
   let lowered = supply - 0.05
-  let droop_start = wake_end + 40n
+  let droop_start = wake_end + 20n
   let droop_end = droop_start + 200n
   delete all
   stop when time > $&droop_start
