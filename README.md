@@ -6,15 +6,17 @@ compute tile's clock net. At power-up a bang-bang loop compares the far end of
 the tile net with a replica of the same path, held at mid-code, and steps the
 codes until the two rising edges line up. After lock the detector is powered
 down and the codes are held, so the channel draws only its bias and switching
-current.
+current. With TRACK high the controller then wakes the detector every N
+reference cycles and moves the fine code by a step where the skew has drifted,
+and with OVERRIDE high a host loads the codes itself.
 
     CLK_IN -> clock_input -+-> coarse_dac/coarse_line -> fine_line -> tile_driver -> CLK_TILE ~~tile net~~> CLK_FB -+
                            |                                                                                     bpd -> LATE/EARLY -> deskew_ctrl
                            +-> coarse_dac/coarse_line -> fine_line -> replica_driver (1/6 load) -> REF ---------------+          |
                            |      (codes tied to 16)       (16)                                                                   |
                            |   both coarse DACs share one PMOS reference (bias)                                                   |
-                           +-> CLK_CTRL (inverted, gated by BPD_EN) ----------------------------------------> controller clock  |
-                                              COARSE[4:0], FINE[4:0], BPD_EN <-----------------------------------------------------+
+                           +-> CLK_CTRL (inverted, gated by CLK_EN) ----------------------------------------> controller clock  |
+                                              COARSE[4:0], FINE[4:0], BPD_EN, CLK_EN <---------------------------------------------+
 
 Every analog block is a hand-written SPICE subcircuit on the PDK's 1.8 V
 devices (spice/). The detector (bpd) and the fine delay line are also drawn,
@@ -149,7 +151,8 @@ provide the following.
 | IBIAS | 2 uA sourced into the pin. Its absolute value is calibrated out, but after lock the skew follows it (datasheet, section After lock) |
 | CLK_IN | the 50 MHz reference, 50 % duty |
 | Tile net | from CLK_TILE to the tile's sinks, with its far end wired back to CLK_FB |
-| Controller | CLK from CLK_CTRL, LATE and EARLY from the macro, codes and BPD_EN back to it |
+| Controller | CLK from CLK_CTRL, LATE and EARLY from the macro, codes, BPD_EN and CLK_EN back to it |
+| Host | TRACK, TRACK_INTERVAL, OVERRIDE and CODE_IN to the controller (low when unused), and its LOCKED, flags and TRACK_LIMIT |
 
 Hold RST_N low while the supplies and IBIAS come up, and release it once they
 have settled. The benches release it 200 ns after a 50 ns ramp, and at

@@ -20,9 +20,9 @@ back to CLK_FB, and supplies the bias current and the reset.
                            |                                                                                            |
                            +-> coarse line (16) ----> fine line (16) ----> replica_driver, 1/6 net -> REF ------------> bpd -> LATE, EARLY
                            |                                                                                            |
-                           +-> CLK_CTRL, stopped with BPD_EN ----------------> deskew_ctrl <---------------------------+
+                           +-> CLK_CTRL, stopped with CLK_EN ----------------> deskew_ctrl <---------------------------+
                                                                                    |
-                                                          COARSE[4:0], FINE[4:0], BPD_EN, LOCKED, RANGE_FLAG, WATCHDOG_FLAG
+                                                  COARSE[4:0], FINE[4:0], BPD_EN, CLK_EN, LOCKED, flags, TRACK_LIMIT
 
 Both coarse lines are current-starved inverters whose current comes from a
 5-bit DAC. Both DACs share one PMOS reference, so its mismatch moves the two
@@ -44,8 +44,9 @@ longer delay on both lines.
 2. Release RST_N. The controller ignores two decisions, then steps COARSE once
    a reference cycle from 16 toward the detector's decision until the decision
    changes sign, and does the same with FINE.
-3. The controller drops BPD_EN, which powers the detector down and stops
-   CLK_CTRL, and raises LOCKED. The codes are held until the next reset.
+3. The controller drops BPD_EN, which powers the detector down, and CLK_EN,
+   which stops CLK_CTRL, and raises LOCKED. The codes are held until the next
+   reset, unless TRACK is high (section Tracking and override).
 
 The codes change in the half cycle after a falling reference edge, while the
 lines carry no rising edge, so a code step never lands on a compared edge.
@@ -70,10 +71,11 @@ Ports of the `deskew` subcircuit:
 | CLK_FB | input | VDD_FB | far end of the tile net, back to the detector |
 | COARSE4 to COARSE0 | input | VDD | coarse code of the tile path, from deskew_ctrl |
 | FINE4 to FINE0 | input | VDD | fine code of the tile path, from deskew_ctrl |
-| BPD_EN | input | VDD | enables the detector and CLK_CTRL, from deskew_ctrl |
+| BPD_EN | input | VDD | enables the detector, from deskew_ctrl |
+| CLK_EN | input | VDD | enables CLK_CTRL, from deskew_ctrl; changes take effect only while CLK_CTRL is low |
 | LATE | output | VDD | high when CLK_FB came after REF |
 | EARLY | output | VDD | high when CLK_FB came before REF |
-| CLK_CTRL | output | VDD | inverted reference for deskew_ctrl, stopped while BPD_EN is low |
+| CLK_CTRL | output | VDD | inverted reference for deskew_ctrl, stopped while CLK_EN is low |
 
 Ports of `deskew_ctrl`:
 
@@ -82,11 +84,17 @@ Ports of `deskew_ctrl`:
 | CLK | input | from CLK_CTRL |
 | RST_N | input | asynchronous reset, active low; release starts a calibration |
 | LATE, EARLY | input | from the detector |
+| TRACK | input | asynchronous; high after lock enables background tracking |
+| TRACK_INTERVAL[1:0] | input | asynchronous; tracking interval N of 16, 256, 4096 or 65536 reference cycles (00 to 11) |
+| OVERRIDE | input | asynchronous; high loads the codes from CODE_IN, its fall starts a fresh search |
+| CODE_IN[9:0] | input | codes loaded while OVERRIDE is high, coarse in bits 9 to 5 |
 | COARSE[4:0], FINE[4:0] | output | delay codes, 16 during reset |
-| BPD_EN | output | high during reset and the search |
+| BPD_EN | output | high during reset, the search and each tracking wake |
+| CLK_EN | output | high while the controller needs CLK_CTRL, or while TRACK or OVERRIDE is high |
 | LOCKED | output | the search has ended with a sign change of the decision and the codes are held |
 | RANGE_FLAG | output | the fine search ended at a code extreme |
 | WATCHDOG_FLAG | output | the search did not end within 96 cycles |
+| TRACK_LIMIT | output | tracking would have moved FINE past 0 or 31; held until reset or a fresh search |
 
 ## Operating conditions
 

@@ -474,8 +474,83 @@ at tt, ss_cold and ff_hot.
 These are facts of a one-shot calibration. At ss_cold the 30 ps residual row
 leaves 25 ps, which a 44 mV droop alone, or 21 % of IBIAS alone, uses up. The
 datasheet turns them into the limits that a chip must keep after lock, and
-background tracking, the next part of the channel, is the answer in the
-circuit.
+background tracking, below, is the answer in the circuit.
+
+## Background tracking
+
+With TRACK high after lock the controller keeps the skew where the search
+left it. Every N reference cycles it wakes the detector for six cycles and
+lets the detector's decisions nudge the fine code. The coarse code never
+moves after the search, so tracking cannot cross a coarse boundary, and a fine
+code that would pass 0 or 31 stays where it is and raises TRACK_LIMIT.
+
+A wake, counted in CLK_CTRL rising edges from the one that starts it:
+
+| Edge | BPD_EN | Decision sampled | Accumulator |
+|---|---|---|---|
+| 0 | rises | | |
+| 1, 2 | high | dropped, the dividers and first stage are still settling | |
+| 3 to 5 | high | taken | +1 for EARLY, -1 for LATE |
+| 6 | falls | taken | as above |
+
+The accumulator keeps its count from one wake to the next. When a decision
+would bring it to +4 the fine code steps up (a longer tile path), at -4 it
+steps down, and the accumulator clears. The step is taken at the CLK_CTRL
+rising edge like every other code change, while the lines carry only a
+falling edge. So a wake of four clean decisions moves the code by one step at
+most, and tracking follows a drift of at most one fine step per N cycles
+(about 3.7 ps at tt). Near balance every wake sees the same side, so the
+code dithers between the two codes on either side of the decision point, one
+step a wake. The held skew then stays within one fine step of the detector's
+decision point, which is the lock's own residual.
+
+TRACK_INTERVAL selects N from 16, 256, 4096 and 65536 cycles (00 to 11).
+
+### Clock power
+
+CLK_CTRL must run between wakes to time the interval, and a flop of the
+kit's library clocked at 50 MHz draws about 1.3 uA. Only a 16-stage ripple
+prescaler runs on CLK_CTRL itself. Its first stage toggles on every cycle and
+each later stage on the fall of the one before, so the whole chain costs
+about two flops at the full rate. A wake is due when the prescaler's low
+log2(N) bits are all ones, which lasts exactly one cycle in N.
+
+Everything else (about 70 flops) runs on a clock gated by the kit's
+sky130_fd_sc_hd__dlclkp_1. The gate is enabled during reset, the search,
+override and each wake, at a due wake, and for one cycle in 256 so that the
+controller reads TRACK, OVERRIDE and TRACK_INTERVAL through their two-flop
+synchronisers. A pin change is therefore seen within 258 cycles while the
+controller tracks. In RTL simulation a behavioural latch stands in for the
+gating cell, and synthesis instantiates the cell (define SYNTHESIS).
+
+### Starting and stopping the clock
+
+CLK_EN, the macro's enable of CLK_CTRL, is high while the controller has work
+of its own (reset, the search, override, a wake) or while TRACK or OVERRIDE is
+high. The raw pins are in the OR so that their rise restarts a stopped clock
+through the clock input's enable latch, which changes its output only while
+CLK_CTRL is low and so never cuts a pulse. The pins cannot clear the
+controller's own request, though. A TRACK that falls while BPD_EN is high
+leaves CLK_CTRL running until the wake has ended and BPD_EN is low, so the
+detector is never left on with the clock stopped. With both pins low after
+lock the clock is stopped and the controller is static, as after a plain
+lock.
+
+While the clock runs only because a pin has risen and the controller has not
+seen it yet, the gated clock runs on every cycle, so the pin is seen within
+three cycles.
+
+## Code override
+
+With OVERRIDE high the controller loads CODE_IN[9:5] into COARSE and
+CODE_IN[4:0] into FINE and holds BPD_EN and LOCKED low. CODE_IN passes two
+registers and is loaded only when both agree, so a bus caught in mid-change
+never reaches the lines, and the load lands at a CLK_CTRL rising edge like
+every code change. The codes follow CODE_IN for as long as OVERRIDE is high,
+which serves bring-up and the measurement of delay per code on silicon. When
+OVERRIDE falls the controller starts a fresh search from mid-code with the
+detector enabled, exactly as after reset release, and clears the flags. RST_N
+overrides both modes.
 
 ## Model
 
