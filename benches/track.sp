@@ -2,8 +2,6 @@
 .param tile_cnet=1.5p
 .param drv_supply={vdd_drv}
 .include benches/channel.spice
-* KLU gave the same figures as Sparse at tt in 7 % less CPU
-.option klu
 
 .control
 set num_threads=1
