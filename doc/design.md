@@ -319,6 +319,28 @@ signal at 0.9 V). While enabled the detector draws 1.4 mA from VDD with both
 inputs low and 2.5 mA with both high, and 0.17 mA from VDD_FB. Disabled, it
 draws only leakage.
 
+A tracking wake must not move the edges either. The bpd bench therefore also
+wakes the disabled detector through a kit buf_1, as the channel drives
+BPD_EN, and compares the first REF and CLK_FB edges after the rise with those
+of the disabled detector (rows bpd_ref_shift_rise and bpd_fb_shift_rise).
+BPD_EN rises 3.3 to 3.7 ns ahead of the edges there, while a wake in the
+channel raises it 12.5 to 12.9 ns ahead of the next REF edge (track bench),
+so the bench gives the detector less time to settle than a wake does.
+
+| Figure (bpd bench, extracted bpd) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| REF shift when BPD_EN rises (ps) | +0.26 | -0.23 | +0.26 |
+| CLK_FB shift when BPD_EN rises (ps) | +0.03 | -0.03 | +0.03 |
+| BPD_EN rise to the REF edge (ns) | 3.60 | 3.33 | 3.66 |
+
+At tt and ff_hot the rise undoes the fall's shift exactly. At ss_cold the
+detector has not quite settled 3.3 ns after the rise. With the clock edges
+2, 4, 8 and 12 ns after BPD_EN's source, the REF shift there reads +0.09,
+-0.24, +0.27 and +0.27 ps, the last two equal to the enabled detector's, so a
+wake's first edge sees the settled load. Driving BPD_EN from the buffer
+instead of an ideal source moved the offset by less than 0.001 ps and made
+the resolve time 2 to 6 % longer (1.08, 2.08 and 0.85 ns).
+
 The input pairs are lvt devices at L = 0.3 um, so their threshold spread is
 about 30% lower than at 0.15 um, and the first stage's loads are 1.5 um wide, so
 the second stage gets a larger swing. The FB divider's lower resistor (XRFB)
@@ -539,6 +561,81 @@ lock.
 While the clock runs only because a pin has risen and the controller has not
 seen it yet, the gated clock runs on every cycle, so the pin is seen within
 three cycles.
+
+### Tracking on transistors
+
+The track bench checks tracking on the whole channel at N = 16. It locks the
+planted late tile as the calibrate bench does, with TRACK raised right after
+the supply ramp, waits for the first wake and then ramps VDD_DRV and VDD_FB
+down by 50 mV together. The ramp starts one cycle after that wake and takes
+200 ns, like the hold bench's droop. Tracking at N = 16 moves at most one
+fine step per 320 ns (about 12 ps per us at tt), and the droop brings 9 ps in
+200 ns, about four times faster, so the bench shows the lag and how the
+following wakes remove it. The ramp ends before the next wake takes its
+first decision, so every later decision sees the whole droop.
+
+The run stops at the first wake after the fine code has stepped back against
+the direction in which it followed the droop. From then on the code dithers
+between two neighbours, and the residual is the largest skew over every REF
+edge from the last step of following to the end, so both codes of the dither
+are judged. CLK_FB is taken at half of the instantaneous VDD_DRV, and every
+CLK_FB edge from reset release is counted against REF with the hold bench's
+rules.
+
+| Figure (track bench, N = 16, extracted core) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Fine code at lock, at the end | 23, 22 | 19, 14 | 22, 21 |
+| Fine steps after lock | 3 | 7 | 3 |
+| Skew at lock (ps) | 0.10 | 4.83 | 1.58 |
+| Skew after the droop, before its first step (ps) | 5.43 | 29.51 | 1.61 |
+| Residual while tracking (ps) | 5.30 | 13.19 | 2.07 |
+| REF edges counted, lost, extra or runt CLK_FB edges | 79, 0 | 143, 0 | 63, 0 |
+| CPU time of the run (s) | 643 | 1001 | 414 |
+
+At tt the first wake finds the tile 0.1 ps late and steps from 23 to 22
+(-3.4 ps), before the droop. The droop then puts code 22 at +5.4 ps, the next
+wake steps to 21 (+1.5 ps) and the one after back to 22. At ss_cold the code
+walks from 18 down to 13 and back to 14, and at ff_hot, where the droop moves
+the skew by only 3 ps, from 21 to 20 and back. The coarse code never moves.
+
+Note that the dither sits later than the lock did. With the tile supply 50 mV
+down, the two codes hold +1.5 and +5.3 ps at tt and +8.9 and +13.2 ps at
+ss_cold, so the detector's decision point has moved later by a few ps at tt
+and by about 8 ps at ss_cold. The detector judges CLK_FB against half of
+VDD_FB, and the bpd bench measures its offset only at the planted tile
+supply. How far the decision point moves per mV of VDD_FB is not measured
+yet. The skew read while the detector is on is 0.1 to 0.2 ps later than
+between wakes, which is within the run's 20 ps time step.
+
+The runs are `make track CORNER=...` on the nominal sample, with extracted
+fine_line and bpd and schematic netlists for the other blocks, each on one
+thread while one other simulation ran beside it. CI runs the bench at tt
+only, for rows track_residual, track_edges and track_supply_analog.
+
+### Supply while tracking
+
+The supply while tracking comes from the same run. Between wakes, with the
+detector off and CLK_CTRL running, VDD, VDD_FB and IBIAS draw I_between,
+averaged over whole reference periods from two periods after each fall of
+BPD_EN to the clock edge before the next rise. Each wake adds a charge
+Q_wake, taken over whole periods from the clock edge before BPD_EN rises to
+two periods after it falls, so that it holds the code update. With a wake
+every N cycles the analog supply is I_between + Q_wake / (N x 20 ns). VDD_DRV
+is left out, as in the supply after lock, and the controller's own current
+comes from the flow's power report.
+
+| Figure (track bench) | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| I_between | 85.57 | 79.15 | 97.10 | uA |
+| Q_wake | 261.8 | 169.3 | 366.8 | pC |
+| Analog supply at N = 16 | 905.6 | 609.5 | 1246.2 | uA |
+| Analog supply at N = 256 | 136.8 | 112.3 | 168.9 | uA |
+| Analog supply at N = 4096 | 88.77 | 81.22 | 101.59 | uA |
+| Analog supply at N = 65536 | 85.77 | 79.28 | 97.38 | uA |
+
+Row track_supply_analog holds the N = 4096 figure at tt to 100 uA. At ff_hot
+the same figure is 101.6 uA, over that value, because the supply after lock
+is already 96.6 uA there. The specification sets the supply at tt only.
 
 ## Code override
 
