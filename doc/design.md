@@ -590,7 +590,7 @@ rules.
 | Skew after the droop, before its first step (ps) | 5.43 | 29.51 | 1.61 |
 | Residual while tracking (ps) | 5.30 | 13.19 | 2.07 |
 | REF edges counted, lost, extra or runt CLK_FB edges | 79, 0 | 143, 0 | 63, 0 |
-| CPU time of the run (s) | 643 | 1001 | 414 |
+| CPU time of the run (s) | 434 | 1001 | 414 |
 
 At tt the first wake finds the tile 0.1 ps late and steps from 23 to 22
 (-3.4 ps), before the droop. The droop then puts code 22 at +5.4 ps, the next
@@ -608,9 +608,10 @@ yet. The skew read while the detector is on is 0.1 to 0.2 ps later than
 between wakes, which is within the run's 20 ps time step.
 
 The runs are `make track CORNER=...` on the nominal sample, with extracted
-fine_line and bpd and schematic netlists for the other blocks, each on one
-thread while one other simulation ran beside it. CI runs the bench at tt
-only, for rows track_residual, track_edges and track_supply_analog.
+fine_line and bpd and schematic netlists for the other blocks, on a machine
+shared with other work. The same tt run took 643 CPU seconds with the ss_cold
+run beside it, so the figure moves by half with the load. CI runs the bench
+at tt only, for rows track_residual, track_edges and track_supply_analog.
 
 ### Supply while tracking
 
