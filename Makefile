@@ -93,7 +93,7 @@ hold: $(COSIM) $(LAYOUTS)
 # each corner keeps its own run folder
 .PHONY: track
 track: $(COSIM) $(LAYOUTS)
-	@echo "$@: whole channel on transistors at $(CORNER), lock and about six wakes, about 12 CPU minutes"
+	@echo "$@: whole channel on transistors at $(CORNER), lock and four to eight wakes, 7 to 17 CPU minutes"
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --out build/track/$(CORNER)
 
 range fine bpd paths: $(LAYOUTS)
