@@ -319,6 +319,28 @@ signal at 0.9 V). While enabled the detector draws 1.4 mA from VDD with both
 inputs low and 2.5 mA with both high, and 0.17 mA from VDD_FB. Disabled, it
 draws only leakage.
 
+A tracking wake must not move the edges either. The bpd bench therefore also
+wakes the disabled detector through a kit buf_1, as the channel drives
+BPD_EN, and compares the first REF and CLK_FB edges after the rise with those
+of the disabled detector (rows bpd_ref_shift_rise and bpd_fb_shift_rise).
+BPD_EN rises 3.3 to 3.7 ns ahead of the edges there, while a wake in the
+channel raises it 12.5 to 12.9 ns ahead of the next REF edge (track bench),
+so the bench gives the detector less time to settle than a wake does.
+
+| Figure (bpd bench, extracted bpd) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| REF shift when BPD_EN rises (ps) | +0.26 | -0.23 | +0.26 |
+| CLK_FB shift when BPD_EN rises (ps) | +0.03 | -0.03 | +0.03 |
+| BPD_EN rise to the REF edge (ns) | 3.60 | 3.33 | 3.66 |
+
+At tt and ff_hot the rise undoes the fall's shift exactly. At ss_cold the
+detector has not quite settled 3.3 ns after the rise. With the clock edges
+2, 4, 8 and 12 ns after BPD_EN's source, the REF shift there reads +0.09,
+-0.24, +0.27 and +0.27 ps, the last two equal to the enabled detector's, so a
+wake's first edge sees the settled load. Driving BPD_EN from the buffer
+instead of an ideal source moved the offset by less than 0.001 ps and made
+the resolve time 2 to 6 % longer (1.08, 2.08 and 0.85 ns).
+
 The input pairs are lvt devices at L = 0.3 um, so their threshold spread is
 about 30% lower than at 0.15 um, and the first stage's loads are 1.5 um wide, so
 the second stage gets a larger swing. The FB divider's lower resistor (XRFB)
@@ -474,8 +496,159 @@ at tt, ss_cold and ff_hot.
 These are facts of a one-shot calibration. At ss_cold the 30 ps residual row
 leaves 25 ps, which a 44 mV droop alone, or 21 % of IBIAS alone, uses up. The
 datasheet turns them into the limits that a chip must keep after lock, and
-background tracking, the next part of the channel, is the answer in the
-circuit.
+background tracking, below, is the answer in the circuit.
+
+## Background tracking
+
+With TRACK high after lock the controller keeps the skew where the search
+left it. Every N reference cycles it wakes the detector for six cycles and
+lets the detector's decisions nudge the fine code. The coarse code never
+moves after the search, so tracking cannot cross a coarse boundary, and a fine
+code that would pass 0 or 31 stays where it is and raises TRACK_LIMIT.
+
+A wake, counted in CLK_CTRL rising edges from the one that starts it:
+
+| Edge | BPD_EN | Decision sampled | Accumulator |
+|---|---|---|---|
+| 0 | rises | | |
+| 1, 2 | high | dropped, the dividers and first stage are still settling | |
+| 3 to 5 | high | taken | +1 for EARLY, -1 for LATE |
+| 6 | falls | taken | as above |
+
+The accumulator keeps its count from one wake to the next. When a decision
+would bring it to +4 the fine code steps up (a longer tile path), at -4 it
+steps down, and the accumulator clears. The step is taken at the CLK_CTRL
+rising edge like every other code change, while the lines carry only a
+falling edge. So a wake of four clean decisions moves the code by one step at
+most, and tracking follows a drift of at most one fine step per N cycles
+(about 3.7 ps at tt). Near balance every wake sees the same side, so the
+code dithers between the two codes on either side of the decision point, one
+step a wake. The held skew then stays within one fine step of the detector's
+decision point, which is the lock's own residual.
+
+TRACK_INTERVAL selects N from 16, 256, 4096 and 65536 cycles (00 to 11).
+
+### Clock power
+
+CLK_CTRL must run between wakes to time the interval, and a flop of the
+kit's library clocked at 50 MHz draws about 1.3 uA. Only a 16-stage ripple
+prescaler runs on CLK_CTRL itself. Its first stage toggles on every cycle and
+each later stage on the fall of the one before, so the whole chain costs
+about two flops at the full rate. A wake is due when the prescaler's low
+log2(N) bits are all ones, which lasts exactly one cycle in N.
+
+Everything else (about 70 flops) runs on a clock gated by the kit's
+sky130_fd_sc_hd__dlclkp_1. The gate is enabled during reset, the search,
+override and each wake, at a due wake, and for one cycle in 256 so that the
+controller reads TRACK, OVERRIDE and TRACK_INTERVAL through their two-flop
+synchronisers. A pin change is therefore seen within 258 cycles while the
+controller tracks. In RTL simulation a behavioural latch stands in for the
+gating cell, and synthesis instantiates the cell (define SYNTHESIS).
+
+### Starting and stopping the clock
+
+CLK_EN, the macro's enable of CLK_CTRL, is high while the controller has work
+of its own (reset, the search, override, a wake) or while TRACK or OVERRIDE is
+high. The raw pins are in the OR so that their rise restarts a stopped clock
+through the clock input's enable latch, which changes its output only while
+CLK_CTRL is low and so never cuts a pulse. The pins cannot clear the
+controller's own request, though. A TRACK that falls while BPD_EN is high
+leaves CLK_CTRL running until the wake has ended and BPD_EN is low, so the
+detector is never left on with the clock stopped. With both pins low after
+lock the clock is stopped and the controller is static, as after a plain
+lock.
+
+While the clock runs only because a pin has risen and the controller has not
+seen it yet, the gated clock runs on every cycle, so the pin is seen within
+three cycles.
+
+### Tracking on transistors
+
+The track bench checks tracking on the whole channel at N = 16. It locks the
+planted late tile as the calibrate bench does, with TRACK raised right after
+the supply ramp, waits for the first wake and then ramps VDD_DRV and VDD_FB
+down by 50 mV together. The ramp starts one cycle after that wake and takes
+200 ns, like the hold bench's droop. Tracking at N = 16 moves at most one
+fine step per 320 ns (about 12 ps per us at tt), and the droop brings 9 ps in
+200 ns, about four times faster, so the bench shows the lag and how the
+following wakes remove it. The ramp ends before the next wake takes its
+first decision, so every later decision sees the whole droop.
+
+The run stops at the first wake after the fine code has stepped back against
+the direction in which it followed the droop. From then on the code dithers
+between two neighbours, and the residual is the largest skew over every REF
+edge from the last step of following to the end, so both codes of the dither
+are judged. CLK_FB is taken at half of the instantaneous VDD_DRV, and every
+CLK_FB edge from reset release is counted against REF with the hold bench's
+rules.
+
+| Figure (track bench, N = 16, extracted core) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Fine code at lock, at the end | 23, 22 | 19, 14 | 22, 21 |
+| Fine steps after lock | 3 | 7 | 3 |
+| Skew at lock (ps) | 0.10 | 4.83 | 1.58 |
+| Skew after the droop, before its first step (ps) | 5.43 | 29.51 | 1.61 |
+| Residual while tracking (ps) | 5.30 | 13.19 | 2.07 |
+| REF edges counted, lost, extra or runt CLK_FB edges | 79, 0 | 143, 0 | 63, 0 |
+| CPU time of the run (s) | 434 | 1001 | 414 |
+
+At tt the first wake finds the tile 0.1 ps late and steps from 23 to 22
+(-3.4 ps), before the droop. The droop then puts code 22 at +5.4 ps, the next
+wake steps to 21 (+1.5 ps) and the one after back to 22. At ss_cold the code
+walks from 18 down to 13 and back to 14, and at ff_hot, where the droop moves
+the skew by only 3 ps, from 21 to 20 and back. The coarse code never moves.
+
+Note that the dither sits later than the lock did. With the tile supply 50 mV
+down, the two codes hold +1.5 and +5.3 ps at tt and +8.9 and +13.2 ps at
+ss_cold, so the detector's decision point has moved later by a few ps at tt
+and by about 8 ps at ss_cold. The detector judges CLK_FB against half of
+VDD_FB, and the bpd bench measures its offset only at the planted tile
+supply. How far the decision point moves per mV of VDD_FB is not measured
+yet. The skew read while the detector is on is 0.1 to 0.2 ps later than
+between wakes, which is within the run's 20 ps time step.
+
+The runs are `make track CORNER=...` on the nominal sample, with extracted
+fine_line and bpd and schematic netlists for the other blocks, on a machine
+shared with other work. The same tt run took 643 CPU seconds with the ss_cold
+run beside it, so the figure moves by half with the load. CI runs the bench
+at tt only, for rows track_residual, track_edges and track_supply_analog.
+
+### Supply while tracking
+
+The supply while tracking comes from the same run. Between wakes, with the
+detector off and CLK_CTRL running, VDD, VDD_FB and IBIAS draw I_between,
+averaged over whole reference periods from two periods after each fall of
+BPD_EN to the clock edge before the next rise. Each wake adds a charge
+Q_wake, taken over whole periods from the clock edge before BPD_EN rises to
+two periods after it falls, so that it holds the code update. With a wake
+every N cycles the analog supply is I_between + Q_wake / (N x 20 ns). VDD_DRV
+is left out, as in the supply after lock, and the controller's own current
+comes from the flow's power report.
+
+| Figure (track bench) | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| I_between | 85.57 | 79.15 | 97.10 | uA |
+| Q_wake | 261.8 | 169.3 | 366.8 | pC |
+| Analog supply at N = 16 | 905.6 | 609.5 | 1246.2 | uA |
+| Analog supply at N = 256 | 136.8 | 112.3 | 168.9 | uA |
+| Analog supply at N = 4096 | 88.77 | 81.22 | 101.59 | uA |
+| Analog supply at N = 65536 | 85.77 | 79.28 | 97.38 | uA |
+
+Row track_supply_analog holds the N = 4096 figure at tt to 100 uA. At ff_hot
+the same figure is 101.6 uA, over that value, because the supply after lock
+is already 96.6 uA there. The specification sets the supply at tt only.
+
+## Code override
+
+With OVERRIDE high the controller loads CODE_IN[9:5] into COARSE and
+CODE_IN[4:0] into FINE and holds BPD_EN and LOCKED low. CODE_IN passes two
+registers and is loaded only when both agree, so a bus caught in mid-change
+never reaches the lines, and the load lands at a CLK_CTRL rising edge like
+every code change. The codes follow CODE_IN for as long as OVERRIDE is high,
+which serves bring-up and the measurement of delay per code on silicon. When
+OVERRIDE falls the controller starts a fresh search from mid-code with the
+detector enabled, exactly as after reset release, and clears the flags. RST_N
+overrides both modes.
 
 ## Model
 
@@ -617,9 +790,13 @@ the room that the held fine code keeps for tracking is used up by that droop
 alone. At ff_hot the 0 C search ends at coarse 14, one above the corner's
 lock, and tracking leaves the coarse code there, as it must.
 
-The model has one decision point and no noise, so these runs show neither a
-chain offset that the two detector states would disagree on nor a code that
-chance agreement walks away. They show that the wake, the accumulator and
+The model's detector keeps its decision point when VDD_FB moves. On
+transistors a 50 mV droop of VDD_DRV and VDD_FB moved it later by a few ps at
+tt and by about 8 ps at ss_cold (section Tracking on transistors), so the
+supply run on the model reads low by about that much, more for its 100 mV.
+The model also has one decision point and no noise, so these runs show
+neither a chain offset that the two detector states would disagree on nor a
+code that chance agreement walks away. They show that the wake, the accumulator and
 the fine step hold the skew through a slow drift at every corner.
 
 The runs at 0 and 85 C cost about 2 CPU minutes a corner more than the
