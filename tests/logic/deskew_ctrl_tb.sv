@@ -136,6 +136,56 @@ task automatic no_unknown_outputs;
   expect_unknown_checks(150);
 endtask
 
+// Wakes at the interval that TRACK_INTERVAL selects. The stand-in tile sits
+// 1 ps late at the held codes, so each wake moves the fine code by one step
+// and the code dithers between 24 and 23.
+task automatic track_interval_wakes(input logic [1:0] interval);
+  int period;
+  int count;
+  period = 16 << (4 * interval);
+  case_limit = 4 * period + 1000;
+  search(131.0);
+  wait_search_end(120);
+  expect_lock(10, 24, 20);
+  start_tracking(interval);
+  wait_wakes(3, 4 * period + 600);
+  count = wake_starts.size();
+  check(count >= 3, "fewer than three wakes");
+  if (count >= 3) begin
+    check(wake_starts[count - 1] - wake_starts[count - 2] == period,
+          $sformatf("wakes %0d CLK_CTRL edges apart, expected %0d", wake_starts[count - 1] - wake_starts[count - 2], period));
+    check(wake_starts[count - 2] - wake_starts[count - 3] == period,
+          $sformatf("wakes %0d CLK_CTRL edges apart, expected %0d", wake_starts[count - 2] - wake_starts[count - 3], period));
+  end
+  check(wake_edges == 6, $sformatf("BPD_EN high for %0d CLK_CTRL edges in a wake, expected 6", wake_edges));
+  check(locked === 1'b1 && clk_en === 1'b1, "LOCKED or CLK_EN low while tracking");
+  check(coarse == 10, $sformatf("coarse moved to %0d in tracking", coarse));
+  check(fine == 23 || fine == 24, $sformatf("fine %0d after %0d wakes, expected 23 or 24", fine, count));
+  check(track_limit === 1'b0, "TRACK_LIMIT set");
+endtask
+
+// OVERRIDE in mid-search loads CODE_IN and stops the search. Its fall starts
+// a fresh search from mid-code, which ends as one from reset would.
+task automatic override_in_search;
+  search(131.0);
+  repeat (6) @(posedge clk_ctrl);
+  #3 code_in = {5'd7, 5'd29};
+  override = 1'b1;
+  repeat (300) @(posedge reference);
+  check(coarse == 7 && fine == 29, $sformatf("codes %0d/%0d under OVERRIDE, expected 7/29", coarse, fine));
+  check(bpd_en === 1'b0 && locked === 1'b0, "BPD_EN or LOCKED high under OVERRIDE");
+  check(clk_en === 1'b1, "CLK_EN low under OVERRIDE");
+  @(posedge reference);
+  #3 override = 1'b0;
+  repeat (3) @(posedge clk_ctrl);
+  #1 check(bpd_en === 1'b1 && coarse == 16 && fine == 16,
+           $sformatf("no fresh search after OVERRIDE fell: BPD_EN %b, codes %0d/%0d", bpd_en, coarse, fine));
+  wait_search_end(120);
+  check(locked === 1'b1 && coarse == 10 && fine == 24,
+        $sformatf("fresh search ended at %0d/%0d, LOCKED %b", coarse, fine, locked));
+  check(clk_en === 1'b0, "CLK_EN high after the fresh search");
+endtask
+
 // case selection
 initial begin
   rst_n = 1'b0;
@@ -152,6 +202,11 @@ initial begin
     $display("CASE reset_after_lock");
     $display("CASE reset_mid_search");
     $display("CASE no_unknown_outputs");
+    $display("CASE track_interval_16");
+    $display("CASE track_interval_256");
+    $display("CASE track_interval_4096");
+    $display("CASE track_interval_65536");
+    $display("CASE override_in_search");
     $finish(0);
   end
 
@@ -170,6 +225,11 @@ initial begin
   else if (case_name == "reset_after_lock")   reset_after_lock();
   else if (case_name == "reset_mid_search")   reset_mid_search();
   else if (case_name == "no_unknown_outputs") no_unknown_outputs();
+  else if (case_name == "track_interval_16")    track_interval_wakes(2'b00);
+  else if (case_name == "track_interval_256")   track_interval_wakes(2'b01);
+  else if (case_name == "track_interval_4096")  track_interval_wakes(2'b10);
+  else if (case_name == "track_interval_65536") track_interval_wakes(2'b11);
+  else if (case_name == "override_in_search")   override_in_search();
   else                                        check(1'b0, "unknown case name");
 
   finish_case();

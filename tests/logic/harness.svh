@@ -5,7 +5,6 @@ timeprecision 1ps;
 
 localparam real COARSE_STEP_PS = 25.0;
 localparam real FINE_STEP_PS   = 2.5;
-localparam int  CASE_LIMIT     = 2000;
 
 // controller
 logic       reference = 1'b1;
@@ -13,37 +12,49 @@ logic       clk_ctrl;
 logic       rst_n;
 logic       late = 1'b0;
 logic       early = 1'b0;
+logic       track = 1'b0;
+logic [1:0] track_interval = 2'b00;
+logic       override = 1'b0;
+logic [9:0] code_in = 10'd0;
 logic [4:0] coarse;
 logic [4:0] fine;
 logic       bpd_en;
+logic       clk_en;
 logic       locked;
 logic       range_flag;
 logic       watchdog_flag;
+logic       track_limit;
 
 deskew_ctrl dut (
-  .CLK           (clk_ctrl),
-  .RST_N         (rst_n),
-  .LATE          (late),
-  .EARLY         (early),
-  .COARSE        (coarse),
-  .FINE          (fine),
-  .BPD_EN        (bpd_en),
-  .LOCKED        (locked),
-  .RANGE_FLAG    (range_flag),
-  .WATCHDOG_FLAG (watchdog_flag)
+  .CLK            (clk_ctrl),
+  .RST_N          (rst_n),
+  .LATE           (late),
+  .EARLY          (early),
+  .TRACK          (track),
+  .TRACK_INTERVAL (track_interval),
+  .OVERRIDE       (override),
+  .CODE_IN        (code_in),
+  .COARSE         (coarse),
+  .FINE           (fine),
+  .BPD_EN         (bpd_en),
+  .CLK_EN         (clk_en),
+  .LOCKED         (locked),
+  .RANGE_FLAG     (range_flag),
+  .WATCHDOG_FLAG  (watchdog_flag),
+  .TRACK_LIMIT    (track_limit)
 );
 
 // reference and gated CLK_CTRL
-// The gate follows BPD_EN only while CLK_CTRL is low, like the glitch-free
-// gate in the clock input. Clearing free_clock keeps CLK_CTRL running.
+// The gate follows CLK_EN only while CLK_CTRL is low, like the enable latch
+// in the clock input. Setting free_clock keeps CLK_CTRL running.
 logic clock_gate = 1'b1;
 logic free_clock = 1'b0;
 
 always #10 reference = ~reference;
 
-always @(reference or bpd_en)
+always @(reference or clk_en)
   if (reference)
-    clock_gate = bpd_en;
+    clock_gate = clk_en;
 
 assign clk_ctrl = ~reference && (clock_gate || free_clock);
 
@@ -131,16 +142,27 @@ always @(reference) begin
     foreach (coarse[i]) check(coarse[i] === 1'b0 || coarse[i] === 1'b1, $sformatf("COARSE[%0d] unknown at %0t", i, $time));
     foreach (fine[i]) check(fine[i] === 1'b0 || fine[i] === 1'b1, $sformatf("FINE[%0d] unknown at %0t", i, $time));
     check(bpd_en === 1'b0 || bpd_en === 1'b1, $sformatf("BPD_EN unknown at %0t", $time));
+    check(clk_en === 1'b0 || clk_en === 1'b1, $sformatf("CLK_EN unknown at %0t", $time));
     check(locked === 1'b0 || locked === 1'b1, $sformatf("LOCKED unknown at %0t", $time));
     check(range_flag === 1'b0 || range_flag === 1'b1, $sformatf("RANGE_FLAG unknown at %0t", $time));
     check(watchdog_flag === 1'b0 || watchdog_flag === 1'b1, $sformatf("WATCHDOG_FLAG unknown at %0t", $time));
+    check(track_limit === 1'b0 || track_limit === 1'b1, $sformatf("TRACK_LIMIT unknown at %0t", $time));
   end
 end
 
 // case time limit
+// A case that waits for long tracking intervals raises case_limit before
+// the default runs out.
+int case_limit = 2000;
+
 initial begin
-  repeat (CASE_LIMIT) @(posedge reference);
-  check(1'b0, $sformatf("no result within %0d reference cycles", CASE_LIMIT));
+  int cycles;
+  cycles = 0;
+  while (cycles < case_limit) begin
+    @(posedge reference);
+    cycles++;
+  end
+  check(1'b0, $sformatf("no result within %0d reference cycles", case_limit));
   finish_case();
 end
 
@@ -184,6 +206,7 @@ task automatic expect_lock(input int coarse_code, input int fine_code, input int
   check(range_flag === 1'b0, "RANGE_FLAG set");
   check(watchdog_flag === 1'b0, "WATCHDOG_FLAG set");
   check(bpd_en === 1'b0, "BPD_EN high after lock");
+  check(clk_en === (track || override), $sformatf("CLK_EN %b after lock with TRACK %b", clk_en, track));
   check(coarse == coarse_code, $sformatf("COARSE %0d, expected %0d", coarse, coarse_code));
   check(fine == fine_code, $sformatf("FINE %0d, expected %0d", fine, fine_code));
   check(lock_edge == edge_count, $sformatf("locked on edge %0d, expected %0d", lock_edge, edge_count));
@@ -203,4 +226,46 @@ endtask
 // The monitor must have run, or a case could pass with no unknown check.
 task automatic expect_unknown_checks(input int minimum);
   check(unknown_checks >= minimum, $sformatf("only %0d unknown-output checks", unknown_checks));
+endtask
+
+// wakes after lock
+// A wake is BPD_EN high with LOCKED high. wake_edges counts the CLK_CTRL
+// rising edges that saw BPD_EN high in the last wake, and wake_starts holds
+// the CLK_CTRL edge count at each wake's first edge.
+int ctrl_edges = 0;
+int wake_edges = 0;
+int wake_starts[$];
+
+always @(posedge clk_ctrl) begin
+  ctrl_edges++;
+  if (bpd_en === 1'b1 && locked === 1'b1)
+    wake_edges++;
+end
+
+always @(posedge bpd_en)
+  if (locked === 1'b1) begin
+    wake_starts.push_back(ctrl_edges);
+    wake_edges = 0;
+  end
+
+// Starts tracking 3 ns after a reference rising edge, in the low half of CLK_CTRL.
+task automatic start_tracking(input logic [1:0] interval);
+  @(posedge reference);
+  #3;
+  track_interval = interval;
+  track = 1'b1;
+endtask
+
+// Waits for the given number of whole wakes, or gives up after cycles.
+task automatic wait_wakes(input int count, input int cycles);
+  int target;
+  int waited;
+  target = wake_starts.size() + count;
+  waited = 0;
+  while ((wake_starts.size() < target || bpd_en !== 1'b0) && waited < cycles) begin
+    @(posedge reference);
+    waited++;
+  end
+  check(wake_starts.size() >= target && bpd_en === 1'b0,
+        $sformatf("%0d of %0d wakes within %0d cycles", wake_starts.size() - target + count, count, cycles));
 endtask

@@ -1,31 +1,42 @@
 // Reset test of deskew_ctrl for Icarus, on the RTL or on the mapped netlist:
 // every output must be known from the first CLK edge under reset on, through
-// a search, a reset in mid-search and a reset after the flags.
+// a search, tracking wakes, an override and resets in each of them.
 
 `timescale 1ns/1ps
 
 module reset_check;
 
+  localparam int OUTPUTS = 16;
+
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       late = 1'b0;
   logic       early = 1'b0;
+  logic       track = 1'b0;
+  logic [1:0] track_interval = 2'b00;
+  logic       override = 1'b0;
+  logic [9:0] code_in = 10'd0;
   wire  [4:0] coarse;
   wire  [4:0] fine;
   wire        bpd_en;
+  wire        clk_en;
   wire        locked;
   wire        range_flag;
   wire        watchdog_flag;
+  wire        track_limit;
 
   deskew_ctrl dut (
     .CLK(clk), .RST_N(rst_n), .LATE(late), .EARLY(early),
-    .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en),
-    .LOCKED(locked), .RANGE_FLAG(range_flag), .WATCHDOG_FLAG(watchdog_flag));
+    .TRACK(track), .TRACK_INTERVAL(track_interval), .OVERRIDE(override), .CODE_IN(code_in),
+    .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en), .CLK_EN(clk_en),
+    .LOCKED(locked), .RANGE_FLAG(range_flag), .WATCHDOG_FLAG(watchdog_flag),
+    .TRACK_LIMIT(track_limit));
 
   // free-running controller clock, 20 ns
   always #10 clk = ~clk;
 
-  // decisions of a late tile that turns early at a set code
+  // Decisions of a late tile that turns early at a set coarse code. In
+  // tracking they no longer change, so the fine code walks to its end.
   int turn_code = 12;
 
   always @(negedge clk) begin
@@ -34,12 +45,13 @@ module reset_check;
   end
 
   // unknown outputs, checked on both clock phases once armed
-  logic [13:0] outputs;
-  logic [13:0] ever_unknown = '0;
-  bit          armed = 1'b0;
-  int          checks = 0;
+  logic [OUTPUTS-1:0] outputs;
+  logic [OUTPUTS-1:0] ever_unknown = '0;
+  bit                 armed = 1'b0;
+  int                 checks = 0;
+  int                 wakes = 0;
 
-  assign outputs = {coarse, fine, bpd_en, locked, range_flag, watchdog_flag};
+  assign outputs = {coarse, fine, bpd_en, clk_en, locked, range_flag, watchdog_flag, track_limit};
 
   always @(posedge clk)
     if (rst_n === 1'b0)
@@ -49,17 +61,27 @@ module reset_check;
     #5;
     if (armed) begin
       checks++;
-      for (int bit_index = 0; bit_index < 14; bit_index++)
+      for (int bit_index = 0; bit_index < OUTPUTS; bit_index++)
         if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
           ever_unknown[bit_index] = 1'b1;
     end
   end
 
-  function automatic int count_ones(input logic [13:0] value);
+  always @(posedge bpd_en)
+    if (locked === 1'b1)
+      wakes++;
+
+  function automatic int count_ones(input logic [OUTPUTS-1:0] value);
     count_ones = 0;
-    for (int bit_index = 0; bit_index < 14; bit_index++)
+    for (int bit_index = 0; bit_index < OUTPUTS; bit_index++)
       count_ones += (value[bit_index] === 1'b1);
   endfunction
+
+  task automatic pulse_reset;
+    #3 rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #3 rst_n = 1'b1;
+  endtask
 
   initial begin
     // reset held from time zero, released between edges
@@ -68,22 +90,48 @@ module reset_check;
     repeat (8) @(posedge clk);
 
     // reset in mid-search
-    #3 rst_n = 1'b0;
-    repeat (2) @(posedge clk);
-    #3 rst_n = 1'b1;
+    pulse_reset();
     repeat (60) @(posedge clk);
 
-    // reset after the search ended
+    // tracking at 16 cycles, through wakes to TRACK_LIMIT
+    #3 track = 1'b1;
+    repeat (900) @(posedge clk);
+
+    // reset two edges into a wake
+    repeat (40)
+      if (bpd_en !== 1'b1)
+        @(posedge clk);
+    repeat (2) @(posedge clk);
+    pulse_reset();
+    repeat (400) @(posedge clk);
+
+    // override, a new code under it, and the search after it
+    #3 code_in = {5'd3, 5'd27};
+    override = 1'b1;
+    repeat (300) @(posedge clk);
+    #3 code_in = {5'd28, 5'd2};
+    repeat (10) @(posedge clk);
+    #3 override = 1'b0;
+    repeat (60) @(posedge clk);
+
+    // reset under override, then the search after it
+    #3 override = 1'b1;
+    repeat (300) @(posedge clk);
+    pulse_reset();
+    repeat (30) @(posedge clk);
+    #3 override = 1'b0;
+    repeat (60) @(posedge clk);
+
+    // reset after the search ended with a flag
+    #3 track = 1'b0;
     turn_code = -1;
-    #3 rst_n = 1'b0;
-    repeat (2) @(posedge clk);
-    #3 rst_n = 1'b1;
+    pulse_reset();
     repeat (60) @(posedge clk);
 
-    if (checks < 200)
-      $display("reset check: only %0d checks", checks);
+    if (checks < 4000 || wakes < 4)
+      $display("reset check: only %0d checks and %0d wakes", checks, wakes);
     $display("reset_checks = %0d", checks);
-    $display("unknown_outputs = %0d", checks < 200 ? 14 : count_ones(ever_unknown));
+    $display("unknown_outputs = %0d", checks < 4000 || wakes < 4 ? OUTPUTS : count_ones(ever_unknown));
     $finish(0);
   end
 
