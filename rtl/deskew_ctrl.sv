@@ -191,13 +191,14 @@ module deskew_ctrl (
   // stopped clock. Only the controller ends its own request, so a TRACK
   // dropped during a wake keeps the clock until BPD_EN has fallen. Between
   // wakes the gated clock runs one cycle in 256 to read the pins, and on
-  // every cycle while a pin has woken the clock but is not yet seen.
+  // every cycle while a pin has woken the clock but is not yet seen, or
+  // while a seen OVERRIDE has yet to take over.
   logic busy;
   logic poll_due;
 
   assign busy        = !running || phase != DONE || wake_active;
   assign poll_due    = &prescale[POLL_BITS-1:0];
-  assign gate_enable = busy || !tracking || wake_due || poll_due || pins_settling;
+  assign gate_enable = busy || !tracking || wake_due || poll_due || pins_settling || enter_override;
   assign CLK_EN      = !RST_N || busy || TRACK || OVERRIDE;
 
   // override codes
