@@ -229,13 +229,15 @@ module channel_check;
 
   always @(coarse or fine) begin
     int previous;
+    int current;
     previous = last_fine;
-    last_fine = fine;
+    current = fine;
+    last_fine = current;
     #1;
     if (following && locked === 1'b1 && rst_n === 1'b1) begin
       check(coarse == held_coarse, $sformatf("coarse moved from %0d to %0d in tracking", held_coarse, coarse));
-      check(fine - previous <= 1 && previous - fine <= 1,
-            $sformatf("fine jumped from %0d to %0d in tracking", previous, fine));
+      check(current - previous <= 1 && previous - current <= 1,
+            $sformatf("fine jumped from %0d to %0d in tracking", previous, current));
     end
   end
 
@@ -613,6 +615,47 @@ module channel_check;
     wait_wakes(1, FIRST_WAKE);
   endtask
 
+  // Steers the six decisions of the next wake, L for late and E for early,
+  // by moving the tile's plant just after the CLK_CTRL edge before each
+  // compared edge. The plants are far enough from the lock to hold at every
+  // fine code near it.
+  task automatic steer_wake(input string pattern, input real lock_plant);
+    fork
+      @(posedge bpd_en);
+      repeat (FIRST_WAKE) @(posedge clk_in);
+    join_any
+    disable fork;
+    check(bpd_en === 1'b1 && locked === 1'b1, $sformatf("no wake to steer with %s", pattern));
+    for (int index = 0; index < WAKE_LENGTH; index++) begin
+      if (index > 0)
+        ctrl_edge();
+      #1 channel.plant_skew(pattern[index] == "L" ? lock_plant + 30.0 : lock_plant - 30.0);
+    end
+    wait_wakes(0, 4);
+  endtask
+
+  // The accumulator keeps its count from one wake to the next. Three late
+  // decisions and one early leave it at -2 with no step, and two more late
+  // ones in the next wake make the step before two early ones follow.
+  task automatic track_accumulator_persists;
+    int held;
+    restart(150.0);
+    wait_search_end();
+    expect_lock();
+    held = fine;
+    start_tracking();
+    steer_wake("EELLLE", 150.0);
+    check(fine == held, $sformatf("fine %0d after three late and one early decision, expected %0d", fine, held));
+    steer_wake("EELLEE", 150.0);
+    check(fine == held - 1, $sformatf("fine %0d once the count reached -4 across two wakes, expected %0d", fine, held - 1));
+    steer_wake("LLEEEE", 150.0);
+    check(fine == held, $sformatf("fine %0d after four early decisions on a count of +2, expected %0d", fine, held));
+    channel.plant_skew(150.0);
+    wait_wakes(1, 20);
+    stop_tracking();
+    expect_clock_stopped("after TRACK fell between wakes");
+  endtask
+
   // TRACK falls after each CLK_CTRL edge from two before a wake to one after
   // it. A wake that has begun must run to its end with its update, and then
   // CLK_EN falls and CLK_CTRL stops with BPD_EN low.
@@ -685,8 +728,9 @@ module channel_check;
   endtask
 
   // OVERRIDE after lock loads CODE_IN, keeps BPD_EN and LOCKED low and does
-  // not track. A new CODE_IN that changes just before a CLK_CTRL edge loads
-  // whole. When OVERRIDE falls the search starts again from mid-code and
+  // not track. A new CODE_IN whose halves change just before two successive
+  // CLK_CTRL edges must load whole, never as the new coarse with the old
+  // fine code. When OVERRIDE falls the search starts again from mid-code and
   // takes the same walk as one from reset.
   task automatic override_load;
     string      reset_walk;
@@ -714,7 +758,9 @@ module channel_check;
     check(bpd_en === 1'b0 && locked === 1'b0, "BPD_EN or LOCKED high under OVERRIDE");
 
     @(negedge clk_in);
-    #0.1 code_in = {5'd28, 5'd2};
+    #0.1 code_in[9:5] = 5'd28;
+    @(negedge clk_in);
+    #0.1 code_in[4:0] = 5'd2;
     repeat (40) begin
       ctrl_edge();
       #1 check({coarse, fine} == {5'd3, 5'd27} || {coarse, fine} == {5'd28, 5'd2},
@@ -734,6 +780,35 @@ module channel_check;
     expect_lock();
     check({coarse, fine} == lock_codes, $sformatf("fresh search ended at %0d/%0d", coarse, fine));
     expect_clock_stopped("after the fresh search");
+  endtask
+
+  // OVERRIDE raised between wakes at an interval of 4096 must be read by
+  // the poll within PIN_LATENCY, not at the next wake
+  task automatic override_while_tracking;
+    int edges;
+    restart(150.0);
+    wait_search_end();
+    expect_lock();
+    track_interval = 2'b10;
+    start_tracking();
+    wait_wakes(1, 4096 + FIRST_WAKE);
+    repeat (20) @(posedge clk_in);
+    code_in = {5'd9, 5'd9};
+    #3 override = 1'b1;
+    edges = 0;
+    while ({coarse, fine} != code_in && edges < PIN_LATENCY) begin
+      ctrl_edge();
+      #1 edges++;
+    end
+    check({coarse, fine} == code_in, $sformatf("codes %0d/%0d %0d edges after OVERRIDE rose in tracking", coarse, fine, edges));
+    check(bpd_en === 1'b0 && locked === 1'b0, "BPD_EN or LOCKED high under OVERRIDE");
+    @(posedge clk_in);
+    #3 override = 1'b0;
+    track = 1'b0;
+    repeat (4) @(posedge clk_in);
+    wait_search_end();
+    expect_lock();
+    expect_clock_stopped("after the search");
   endtask
 
   // The fresh search after OVERRIDE must drop two decisions like one from reset
@@ -857,10 +932,12 @@ module channel_check;
     else if (name == "track_dither")               track_dither();
     else if (name == "track_limit_low")            track_limit_at(1'b1);
     else if (name == "track_limit_high")           track_limit_at(1'b0);
+    else if (name == "track_accumulator_persists") track_accumulator_persists();
     else if (name == "track_dropped_in_wake")      track_dropped_in_wake();
     else if (name == "track_restarts_clock")       pin_restarts_clock(1'b0);
     else if (name == "override_restarts_clock")    pin_restarts_clock(1'b1);
     else if (name == "override_load")              override_load();
+    else if (name == "override_while_tracking")    override_while_tracking();
     else if (name == "override_ignores_two")       override_ignores_two();
     else if (name == "reset_in_wake")              reset_in_wake();
     else if (name == "reset_in_override")          reset_in_override();
@@ -888,10 +965,12 @@ module channel_check;
     run_case("track_dither");
     run_case("track_limit_low");
     run_case("track_limit_high");
+    run_case("track_accumulator_persists");
     run_case("track_dropped_in_wake");
     run_case("track_restarts_clock");
     run_case("override_restarts_clock");
     run_case("override_load");
+    run_case("override_while_tracking");
     run_case("override_ignores_two");
     run_case("reset_in_wake");
     run_case("reset_in_override");

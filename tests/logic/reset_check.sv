@@ -35,13 +35,18 @@ module reset_check;
   // free-running controller clock, 20 ns
   always #10 clk = ~clk;
 
-  // Decisions of a late tile that turns early at a set coarse code. In
-  // tracking they no longer change, so the fine code walks to its end.
-  int turn_code = 12;
+  // Decisions of a tile that lines up between fine codes 20 and 21 at
+  // coarse 12. Moving the target past an end sends tracking to TRACK_LIMIT,
+  // or a search to RANGE_FLAG.
+  int target_coarse = 12;
+  int target_fine = 20;
+  bit tile_late;
+
+  always @* tile_late = (int'(coarse) - target_coarse) * 32 + int'(fine) - target_fine > 0;
 
   always @(negedge clk) begin
-    late  <= bpd_en && coarse > turn_code;
-    early <= bpd_en && coarse <= turn_code;
+    late  <= bpd_en && tile_late;
+    early <= bpd_en && !tile_late;
   end
 
   // unknown outputs, checked on both clock phases once armed
@@ -67,9 +72,20 @@ module reset_check;
     end
   end
 
+  // The sequence must reach each mode, or its unknown checks prove little
+  bit limit_seen = 1'b0;
+  bit override_seen = 1'b0;
+
   always @(posedge bpd_en)
     if (locked === 1'b1)
       wakes++;
+
+  always @(posedge track_limit)
+    limit_seen = 1'b1;
+
+  always @(coarse or fine)
+    if (override === 1'b1 && {coarse, fine} == code_in)
+      override_seen = 1'b1;
 
   function automatic int count_ones(input logic [OUTPUTS-1:0] value);
     count_ones = 0;
@@ -83,6 +99,8 @@ module reset_check;
     #3 rst_n = 1'b1;
   endtask
 
+  bit covered;
+
   initial begin
     // reset held from time zero, released between edges
     repeat (3) @(posedge clk);
@@ -93,9 +111,12 @@ module reset_check;
     pulse_reset();
     repeat (60) @(posedge clk);
 
-    // tracking at 16 cycles, through wakes to TRACK_LIMIT
+    // tracking at 16 cycles, a dither and then a walk to TRACK_LIMIT
     #3 track = 1'b1;
-    repeat (900) @(posedge clk);
+    repeat (400) @(posedge clk);
+    target_fine = 40;
+    repeat (400) @(posedge clk);
+    target_fine = 20;
 
     // reset two edges into a wake
     repeat (40)
@@ -124,14 +145,16 @@ module reset_check;
 
     // reset after the search ended with a flag
     #3 track = 1'b0;
-    turn_code = -1;
+    target_coarse = -1;
     pulse_reset();
     repeat (60) @(posedge clk);
 
-    if (checks < 4000 || wakes < 4)
-      $display("reset check: only %0d checks and %0d wakes", checks, wakes);
+    covered = checks >= 4000 && wakes >= 8 && limit_seen && override_seen;
+    if (!covered)
+      $display("reset check: %0d checks, %0d wakes, TRACK_LIMIT seen %b, override seen %b",
+               checks, wakes, limit_seen, override_seen);
     $display("reset_checks = %0d", checks);
-    $display("unknown_outputs = %0d", checks < 4000 || wakes < 4 ? OUTPUTS : count_ones(ever_unknown));
+    $display("unknown_outputs = %0d", covered ? count_ones(ever_unknown) : OUTPUTS);
     $finish(0);
   end
 
