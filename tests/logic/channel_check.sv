@@ -675,14 +675,14 @@ module channel_check;
         ctrl_edge();
       @(posedge clk_in);
       #3 track = 1'b0;
-      expect_clock_stopped($sformatf("after TRACK fell %0d edges into a wake", offset));
+      expect_clock_stopped($sformatf("after TRACK fell %0d edges from a wake's first edge", offset));
       started = wake_starts.size() - wakes_before;
       if (offset >= 0)
         check(started == 1, $sformatf("%0d wakes for TRACK falling %0d edges into a wake", started, offset));
       else
         check(started <= 1, $sformatf("%0d wakes for TRACK falling %0d edges before a wake", started, -offset));
       check(fine == expected_fine,
-            $sformatf("fine %0d after TRACK fell %0d edges into a wake, expected %0d", fine, offset, expected_fine));
+            $sformatf("fine %0d after TRACK fell %0d edges from a wake's first edge, expected %0d", fine, offset, expected_fine));
       check(locked === 1'b1, "LOCKED low after TRACK fell");
     end
   endtask
