@@ -26,6 +26,10 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export CONSTRAINTS_SDC = $(SDC_FILE)
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
+# post_cts.tcl keeps the prescaler's nets untouched, and the repair's pin
+# swap stops with ODB-0372 when it meets one of them
+export SKIP_PIN_SWAP = 1
+
 # The kit's flops with a set input take 1.2 ns from clock to Q at the slow
 # corner, against 0.7 ns for a reset flop, and BPD_EN comes from one with a
 # 2 ns budget. Keeping them out makes synthesis use a reset flop and an

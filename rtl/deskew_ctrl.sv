@@ -45,22 +45,41 @@ module deskew_ctrl (
   } phase_t;
 
   // interval prescaler, on the ungated clock
+  // The first stage is read from its Q_N, which switches at the full rate
+  // anyway, so that its Q carries no load. The later stages are read from
+  // Q, because a load on their Q_N would slow the ripple.
+  logic [PRESCALER_BITS-1:0] prescale_count;
+  logic                      prescale_first_n;
   logic [PRESCALER_BITS-1:0] prescale;
+
+  assign prescale = {prescale_count[PRESCALER_BITS-1:1], !prescale_first_n};
 
   ripple_prescaler #(.STAGES(PRESCALER_BITS)) prescaler (
     .clock   (CLK),
     .reset_n (RST_N),
-    .count   (prescale)
+    .count   (prescale_count),
+    .first_n (prescale_first_n)
   );
 
   // gated clock of everything else
+  // The mode pin synchronisers run on the first gate's clock. The rest runs
+  // behind a second gate, which stays shut in a poll that finds the pins
+  // as they were, so that a poll clocks eight flops and not all of them.
   logic gated_clock;
   logic gate_enable;
+  logic core_clock;
+  logic core_enable;
 
   clock_gate gate (
     .clock   (CLK),
     .enable  (gate_enable),
     .gated   (gated_clock)
+  );
+
+  clock_gate core_gate (
+    .clock   (gated_clock),
+    .enable  (core_enable),
+    .gated   (core_clock)
   );
 
   // mode pin synchronisers
@@ -91,7 +110,7 @@ module deskew_ctrl (
   logic sync_first;
   logic running;
 
-  always_ff @(posedge gated_clock or negedge RST_N) begin
+  always_ff @(posedge core_clock or negedge RST_N) begin
     if (!RST_N)
       {running, sync_first} <= 2'b00;
     else
@@ -165,7 +184,7 @@ module deskew_ctrl (
   assign track_up   = take && early_only && accumulator == 4'(STEP_COUNT - 1);
   assign track_down = take && late_only && accumulator == -4'(STEP_COUNT - 1);
 
-  always_ff @(posedge gated_clock) begin
+  always_ff @(posedge core_clock) begin
     if (!running || phase != DONE || enter_override) begin
       wake_active <= 1'b0;
       wake_count  <= '0;
@@ -198,7 +217,8 @@ module deskew_ctrl (
 
   assign busy        = !running || phase != DONE || wake_active;
   assign poll_due    = &prescale[POLL_BITS-1:0];
-  assign gate_enable = busy || !tracking || wake_due || poll_due || pins_settling || enter_override;
+  assign core_enable = busy || !tracking || wake_due || pins_settling || enter_override;
+  assign gate_enable = core_enable || poll_due;
   assign CLK_EN      = !RST_N || busy || TRACK || OVERRIDE;
 
   // override codes
@@ -208,7 +228,7 @@ module deskew_ctrl (
   logic [9:0] code_in_second;
   logic       override_load;
 
-  always_ff @(posedge gated_clock) begin
+  always_ff @(posedge core_clock) begin
     code_in_first  <= CODE_IN;
     code_in_second <= code_in_first;
   end
@@ -225,7 +245,7 @@ module deskew_ctrl (
   assign load_codes = !running || !RST_N || restart;
 
   updown_counter #(.WIDTH(5)) coarse_counter (
-    .clock      (gated_clock),
+    .clock      (core_clock),
     .load       (load_codes || override_load),
     .load_value (load_codes ? MID_CODE : code_in_second[9:5]),
     .up         (step && phase == COARSE_SEARCH && early_only),
@@ -234,7 +254,7 @@ module deskew_ctrl (
   );
 
   updown_counter #(.WIDTH(5)) fine_counter (
-    .clock      (gated_clock),
+    .clock      (core_clock),
     .load       (load_codes || override_load),
     .load_value (load_codes ? MID_CODE : code_in_second[4:0]),
     .up         ((step && phase == FINE_SEARCH && early_only) || track_up),
@@ -246,7 +266,7 @@ module deskew_ctrl (
   // The cycle count starts at the number of synchroniser stages, so the
   // watchdog fires on the 96th rising edge after reset release, or after
   // the fall of OVERRIDE.
-  always_ff @(posedge gated_clock) begin
+  always_ff @(posedge core_clock) begin
     if (!running || restart) begin
       phase          <= IGNORE;
       ignore_done    <= 1'b0;
@@ -283,7 +303,7 @@ module deskew_ctrl (
   // the flop at 0 and RST_N already low).
   logic detector_on;
 
-  always_ff @(posedge gated_clock or negedge RST_N) begin
+  always_ff @(posedge core_clock or negedge RST_N) begin
     if (!RST_N) begin
       detector_on   <= 1'b1;
       LOCKED        <= 1'b0;
@@ -311,7 +331,7 @@ module deskew_ctrl (
   end
 
   // A fine code that tracking would push past either end stays there
-  always_ff @(posedge gated_clock or negedge RST_N) begin
+  always_ff @(posedge core_clock or negedge RST_N) begin
     if (!RST_N)
       TRACK_LIMIT <= 1'b0;
     else if (restart)

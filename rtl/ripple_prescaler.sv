@@ -1,17 +1,21 @@
 // Ripple counter that times the tracking interval. Only the first stage runs
 // on the input clock, each later one on the fall of the stage before it.
+// The first stage's count also comes out inverted, from its Q_N, so that a
+// reader can leave its Q unloaded.
 
 module ripple_prescaler #(
   parameter int STAGES = 16
 ) (
   input  logic              clock,
   input  logic              reset_n,
-  output logic [STAGES-1:0] count
+  output logic [STAGES-1:0] count,
+  output logic              first_n
 );
 
   logic [STAGES:0] stage_clock;
 
   assign stage_clock[0] = clock;
+  assign first_n = stage_clock[1];
 
   for (genvar stage = 0; stage < STAGES; stage++) begin : ripple
     logic state;
