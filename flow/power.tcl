@@ -19,10 +19,14 @@ read_vcd -scope $::env(POWER_SCOPE) $::env(POWER_VCD)
 report_activity_annotation -report_unannotated > [file join $reports annotation.rpt]
 report_power -digits 6 > [file join $reports power.rpt]
 
-# cell and register counts, physical cells aside
+# Cell and flop counts, physical cells aside, and the capacitance of the CLK
+# net. report_power leaves that net's switching to its driver, the clock
+# input, so it is given beside the controller's own power.
 set cells [get_cells -filter "ref_name !~ *__fill* && ref_name !~ *__tap* && ref_name !~ *__decap*" *]
-set channel [open [file join $reports cells.txt] w]
+set clock_net [get_nets CLK]
+set clock_farads [expr {[$clock_net pin_capacitance [sta::cmd_scene] max] + [$clock_net wire_capacitance [sta::cmd_scene] max]}]
+set channel [open [file join $reports counts.txt] w]
 puts $channel "cells = [llength $cells]"
 puts $channel "flops = [llength [all_registers -cells -edge_triggered]]"
-puts $channel "latches = [llength [all_registers -cells -level_sensitive]]"
+puts $channel "clock_net_ff = [format %.4f [expr {$clock_farads * 1e15}]]"
 close $channel

@@ -92,7 +92,9 @@ if {[catch {
         error "[dict get $annotation unannotated] pins have no activity from the simulation"
     }
     set watts [power_reports::total_watts [flow_reports::read_file [file join $power power.rpt]]]
-    set counts [power_reports::printed [flow_reports::read_file [file join $power cells.txt]] {cells flops latches}]
+    set counts [power_reports::printed [flow_reports::read_file [file join $power counts.txt]] {cells flops clock_net_ff}]
+    set clock_load_ua [power_reports::net_current_ua [expr {[dict get $counts clock_net_ff] * 1e-15}] $volts \
+        [dict get $window window_edges] [dict get $window window_ns]]
 } message]} {
     fail $message
 }
@@ -104,6 +106,7 @@ puts [format "hold_slack_ns = %.4f" $hold]
 puts "route_violations = $violations"
 puts "cells = [expr {int([dict get $counts cells])}]"
 puts "flops = [expr {int([dict get $counts flops])}]"
-puts "latches = [expr {int([dict get $counts latches])}]"
+puts [format "clock_net_ff = %.2f" [dict get $counts clock_net_ff]]
 puts [format "controller_track_uw = %.3f" [expr {$watts * 1e6}]]
 puts [format "controller_track_ua = %.3f" [power_reports::current_ua $watts $volts]]
+puts [format "clock_net_track_ua = %.3f" $clock_load_ua]

@@ -138,3 +138,12 @@ proc power_reports::current_ua {watts volts} {
     }
     return [expr {$watts / $volts * 1e6}]
 }
+
+# Supply current in uA that charging a net of farads takes, at volts, for a
+# clock with the given rising edges over window_ns
+proc power_reports::net_current_ua {farads volts edges window_ns} {
+    if {$farads < 0 || $volts <= 0 || $edges < 0 || $window_ns <= 0} {
+        error "net current: $farads F, $volts V, $edges edges in $window_ns ns"
+    }
+    return [expr {$farads * $volts * $edges / ($window_ns * 1e-9) * 1e6}]
+}

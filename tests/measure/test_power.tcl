@@ -130,4 +130,12 @@ proc power_tests::test_supply_must_be_positive {} {
     testing::expect_error {power_reports::current_ua 1e-5 0} "*supply of 0 V*" "no supply"
 }
 
+# 15.5 fF at 1.8 V on 12288 rising edges in 245760 ns (50 MHz) is 1.395 uA
+proc power_tests::test_clock_net_current {} {
+    testing::expect_near [power_reports::net_current_ua 15.5e-15 1.8 12288 245760.0] 1.395 1e-6 "clock net"
+    testing::expect_near [power_reports::net_current_ua 15.5e-15 1.8 6144 245760.0] 0.6975 1e-6 "clock net at half rate"
+    testing::expect_error {power_reports::net_current_ua 15.5e-15 1.8 12288 0} "*in 0 ns*" "empty window"
+    testing::expect_error {power_reports::net_current_ua -1e-15 1.8 12288 245760.0} "*-1e-15 F*" "negative capacitance"
+}
+
 testing::run_namespace power_tests
