@@ -537,13 +537,53 @@ each later stage on the fall of the one before, so the whole chain costs
 about two flops at the full rate. A wake is due when the prescaler's low
 log2(N) bits are all ones, which lasts exactly one cycle in N.
 
-Everything else (about 70 flops) runs on a clock gated by the kit's
-sky130_fd_sc_hd__dlclkp_1. The gate is enabled during reset, the search,
-override and each wake, at a due wake, and for one cycle in 256 so that the
-controller reads TRACK, OVERRIDE and TRACK_INTERVAL through their two-flop
-synchronisers. A pin change is therefore seen within 258 cycles while the
-controller tracks. In RTL simulation a behavioural latch stands in for the
-gating cell, and synthesis instantiates the cell (define SYNTHESIS).
+Everything else (about 70 flops) runs on clocks gated by the kit's
+sky130_fd_sc_hd__dlclkp_1, in two levels. The first gate is enabled during
+reset, the search, override and each wake, at a due wake, and for one cycle
+in 256 so that the controller reads TRACK, OVERRIDE and TRACK_INTERVAL. Only
+the eight flops of the two-flop synchronisers and a second gate sit behind
+it. The second gate clocks the rest and stays shut in a poll that finds the
+pins as they were, so a quiet poll clocks eight flops instead of all of them.
+A pin change is seen within 258 cycles while the controller tracks, and a
+seen OVERRIDE keeps both gates open until it has taken over. In RTL
+simulation a behavioural latch stands in for the gating cell, and synthesis
+instantiates the cell (define SYNTHESIS). The prescaler's stages are the
+kit's sky130_fd_sc_hd__dfrbp_1 in synthesis, each toggling through its own
+Q_N and clocking the next stage from it, and the first stage is read from
+Q_N too, so that no net of that stage but Q_N switches at the full rate.
+
+In the flow the clock tree is built under the two gates only, and CLK
+reaches just the first gate and the prescaler's first stage. Each later
+stage's clock pin carries a generated clock divided by two from the stage
+before, made once the tree is built, so the paths from the prescaler into
+the gates and the gated flops are timed against CLK_CTRL. The longest of them
+runs from the last stage through the N = 65536 decode into the first gate's
+enable. The ripple takes 17.1 ns to reach that stage at the slow corner, and
+the path keeps 0.31 ns of slack. The prescaler's nets
+take no repair buffer, because a hold buffer on the first stage's output
+alone would cost more than a microamp.
+
+The controller's current while tracking comes from the flow bench: the
+routed netlist runs in Icarus with the kit's cell models at N = 4096, and
+OpenSTA's report_power at the typical Liberty takes its activity over three
+whole intervals after lock. On the routed design of this revision it gives
+9.13 uW, 5.07 uA at 1.8 V, against the 5 uA budgeted, so the row
+controller_current stands in the pending list.
+
+| Part (flow bench, tt Liberty) | Power |
+|---|---|
+| prescaler, first stage | 3.31 uW |
+| prescaler, later stages | 3.36 uW |
+| gating cells | 1.42 uW |
+| low-nibble decode and its hold buffer | 0.55 uW |
+| gated flops and their trees | 0.43 uW |
+| total | 9.13 uW |
+
+The CLK net itself (14.5 fF of pins and wire) is charged by the clock input,
+which report_power does not count for the controller. At 50 MHz it takes
+1.31 uA, printed by the flow bench as clock_net_track_ua. The channel's
+transistor benches drive CLK_CTRL into the cosimulated controller with no
+load, so that current is in neither figure.
 
 ### Starting and stopping the clock
 
