@@ -21,9 +21,14 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # The port delays follow the built tree, so timing is repaired after the SDC is read again
+export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export CONSTRAINTS_SDC = $(SDC_FILE)
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+
+# post_cts.tcl keeps the prescaler's nets untouched, and the repair's pin
+# swap stops with ODB-0372 when it meets one of them
+export SKIP_PIN_SWAP = 1
 
 # The kit's flops with a set input take 1.2 ns from clock to Q at the slow
 # corner, against 0.7 ns for a reset flop, and BPD_EN comes from one with a
