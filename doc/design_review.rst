@@ -340,9 +340,9 @@ Review of the revised plan
 
 The revised plan for tracking, code override and several tiles was read
 against the built channel and the kit's Liberty, resistor models and Magic's
-capacitance table. T2 bears on the replica and is closed here. T1, T3 and T4
-belong to background tracking and T5 to the two-tile work, and each will be
-covered with the part it guards.
+capacitance table. T2 bears on the replica, T1, T3 and T4 on background
+tracking, and T5 on the two-tile work, which will be covered with the part
+it guards.
 
 .. list-table::
    :header-rows: 1
@@ -364,3 +364,38 @@ covered with the part it guards.
        the detector's duty and the controller's clock while tracking.
      - supply_current row; drift and nominal_skew rows; design notes,
        section Supply current.
+   * - T1
+     - Tracking at N = 4096 keeps CLK_CTRL running at 50 MHz, and a flop of
+       the kit draws about 1.3 uA at that rate. A 16-bit interval counter
+       alone would take 21 uA and the whole controller clocked every cycle
+       about 150 uA, so tracking would pass 100 uA.
+     - serious
+     - A 16-stage ripple prescaler of the kit's flops times the interval,
+       and the rest of the controller runs behind two of the kit's gating
+       cells, open during reset, the search, override and wakes and for one
+       cycle in 256 to read the pins. The controller draws CONTROLLER_UA at
+       N = 4096 (flow bench), and the channel with it SUPPLY_UA at tt.
+     - row controller_current (flow bench, report_power of the routed
+       netlist with its activity at N = 4096); goal supply_track_4096_ua
+       over it and row track_supply_analog.
+   * - T3
+     - A TRACK dropped two cycles into a wake would let CLK_EN stop the
+       clock with BPD_EN still high, leaving the detector on at 2.5 mA.
+     - serious
+     - CLK_EN is the OR of the controller's own request and the raw TRACK
+       and OVERRIDE pins. The pins restart a stopped clock, but only the
+       controller ends its request, once the wake is over and BPD_EN is
+       low. Fixed.
+     - logic bench cases track_dropped_in_wake (TRACK dropped at each
+       cycle of a wake), track_restarts_clock and override_restarts_clock.
+   * - T4
+     - A tracking run on transistors at every corner and over mismatch
+       would cost about 270 CPU minutes in CI against 150.
+     - serious
+     - Tracking is judged at every corner on the model (supply and 0 to
+       85 C ramps) and on transistors at tt once in CI, and the channel's
+       benches run on KLU. The track bench at ss_cold and ff_hot is a make
+       target with recorded results. CI took CI_CPU CPU minutes.
+     - rows track_residual, track_edges and track_supply_analog (tt); rows
+       track_model_supply and track_model_temperature (every corner);
+       ``make track``, in the design notes; the CPU line of .ci/run.

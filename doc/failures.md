@@ -423,3 +423,61 @@ a line that had missed cycles: -106.4 ps where the settled paths read
 not disturbed, since the first two decisions after release are ignored.
 Fix: release is 200 ns after the ramp, and uncal_ps is read on the first REF
 edge after release, while the codes are still at 16.
+
+## Ripple prescaler driven from one vector
+Cause: each stage of the first ripple prescaler wrote one bit of a shared
+vector from its own clock, which Verilator refuses as a signal with several
+driving blocks of different clocking, so the d_cosim library did not build.
+Fix: each stage holds its own state flop inside its generate block, and the
+count vector is assigned from them.
+
+## Gating cell instance named cell
+Cause: `cell` is a reserved word of SystemVerilog, so read_slang stopped at
+the clock gate's instance of sky130_fd_sc_hd__dlclkp_1.
+Fix: the instance is gating_cell.
+
+## Mode pins read only at the poll after a wake-up
+Cause: with the clock stopped after lock, a rise of OVERRIDE restarted
+CLK_CTRL, but the gated logic ran only at the poll, one cycle in 256, so the
+override took effect up to 258 cycles later (scratch testbench on the RTL).
+A seen OVERRIDE between wakes then waited for one more poll, up to about
+512 cycles, because nothing opened the gate once the synchroniser had
+settled (logic bench case override_while_tracking).
+Fix: the gate runs on every cycle while the controller is not tracking, and
+while a synchronised OVERRIDE waits to take over.
+
+## Clock tree at 50 MHz
+Cause: the flow built one clock tree from CLK to every flop, and its nine
+large buffers switched on every cycle whatever the gating, about 56 uA while
+tracking (flow bench, first routed run).
+Fix: the tree is built under the gating cells only, so CLK reaches just the
+first gate and the prescaler's first stage.
+
+## Generated clocks of the prescaler
+Cause: without -master_clock OpenSTA did not finish on the prescaler's
+generated clocks, and with the clocks on each stage's Q_N the flow's
+two-corner session timed them as data and reported a false -12 ns hold.
+Hold repair then put a delay cell on the first stage's 25 MHz net, which
+cost 1.4 to 1.5 uW.
+Fix: each generated clock sits on the next stage's clock pin with its master
+named, the prescaler's nets are kept from repair, and the repair's pin
+swapping, which stopped on those nets, is off (SKIP_PIN_SWAP).
+
+## Prescaler read from Q_N at every stage
+Cause: taking every stage's output from Q_N slowed the ripple enough that
+the N = 65536 decode missed setup by 1.9 ns at the slow corner.
+Fix: only the first stage is read from Q_N, where it saves the most power.
+
+## Tracking droop before the first wake
+Cause: the track deck waited for LOCKED and then for the next rise of
+BPD_EN, but LOCKED reaches the deck through its probe bridge before BPD_EN's
+buffer has fallen, so the search's own BPD_EN was taken for a wake and the
+droop began 40 ns after lock (track bench, tt, first run).
+Fix: after LOCKED the deck waits for BPD_EN to fall before it looks for a
+wake.
+
+## Slow synthetic waveforms in the tracking tests
+Cause: the synthetic signals of the track tests were sampled by walking
+every edge for each sample, so one 1.9 us run took 7 s to build and the
+tests 83 s.
+Fix: the samples find their edge by bisection over the sorted edges.
