@@ -184,7 +184,9 @@ Two commands set everything up on a fresh machine and run the work:
 `make CORNER=ss_cold calibrate` picks another corner, and `make range`,
 `make fine`, `make bpd` and `make paths` run the other benches. `make model`
 builds the model's tables at one corner, compares the model's lock with the
-transistors' and runs the planted-skew sweep on the model, `make
+transistors' and runs the planted-skew sweep and tracking on the model,
+`make track` locks the channel on transistors with TRACK high and follows a
+50 mV tile supply droop (CI runs it at tt), `make
 logic` runs the controller's bench around the model and the reset test, and
 `make flow` runs the controller through the OpenROAD flow. The mismatch runs
 are `make calibrate_mismatch` (eight samples) and `make paths_mismatch` (100
