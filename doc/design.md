@@ -788,8 +788,8 @@ intervals of N cycles at the lock's conditions, 32 of ramp, 8 to settle and
 The ramp moves every 16 cycles, 15 ns after CLK_IN rises, where no edge is in
 flight. Tracking moves the fine code at most one step a wake, so it keeps up
 with a skew that moves by less than one fine step (about 4 ps) an interval.
-The supply ramp moves the skew at the lock codes by 20 ps at tt and 65 ps at
-ss_cold (track_supply_untracked_ps), 0.6 and 2.0 ps an interval. At
+The supply ramp moves the skew at the lock codes by 19 ps at tt and 62 ps at
+ss_cold (track_supply_untracked_ps), 0.6 and 1.9 ps an interval. At
 N = 4096 the same ramp would take 2.6 ms against the 48 ps a millisecond that
 tracking follows there, and a chip's temperature changes over seconds.
 
@@ -813,19 +813,21 @@ model/lib/tracking.tcl checks and reduces to these figures:
 
 | Corner | Ramp | Skew move without tracking (ps) | Fine code at lock, in the window | Largest skew while following (ps) | Largest skew in the window (ps) |
 |---|---|---|---|---|---|
-| tt | supply | 20.0 | 18, 12 and 13 | 4.06 | 3.64 |
+| tt | supply | 18.8 | 18, 12 and 13 | 3.99 | 2.51 |
 | tt | temperature | 9.8 | 19, 15 and 16 | 3.78 | 1.90 |
-| ss_cold | supply | 65.2 | 19, 2 and 3 | 11.31 | 7.80 |
+| ss_cold | supply | 61.9 | 19, 3 and 4 | 11.07 | 8.31 |
 | ss_cold | temperature | 16.0 | 20, 15 and 16 | 9.89 | 7.97 |
-| ff_hot | supply | 7.3 | 22, 19 and 20 | 3.37 | 2.41 |
+| ff_hot | supply | 6.8 | 22, 19 and 20 | 3.43 | 1.91 |
 | ff_hot | temperature | 11.5 | 19, 15 and 16 | 3.67 | 1.63 |
 
 These are the model bench's runs on the nominal sample at each corner
-(`make model CORNER=...`), with tables from the extracted fine_line and bpd.
+(`make model CORNER=...`), with tables from the extracted fine_line and bpd
+and the KLU solver. The same Icarus runs on the controller with two clock
+gates give the same figures to 1 fs.
 No run raised TRACK_LIMIT. At ss_cold the window holds the detector's
 +5.3 ps offset on top of the dither, which is why both figures there are near
 8 ps. The same run shows that a further 100 mV of tile supply droop at
-ss_cold walks the fine code 16 steps down, to within 2 codes of the end, so
+ss_cold walks the fine code 16 steps down, to within 3 codes of the end, so
 the room that the held fine code keeps for tracking is used up by that droop
 alone. At ff_hot the 0 C search ends at coarse 14, one above the corner's
 lock, and tracking leaves the coarse code there, as it must.
@@ -840,8 +842,8 @@ code that chance agreement walks away. They show that the wake, the accumulator 
 the fine step hold the skew through a slow drift at every corner.
 
 The runs at 0 and 85 C cost about 2 CPU minutes a corner more than the
-held runs alone did. On one pass of the tt decks, two at a time on a machine
-shared with other simulations, the held runs took 27 CPU seconds each (32
+held runs alone did. On one pass of the tt decks with the default solver,
+two at a time on a machine shared with other simulations, the held runs took 27 CPU seconds each (32
 with four held cycles), the fine sweeps 75 and 73, and the driver runs 4
 each, while the corner's own fine sweep took 80 there and 64 on a quiet
 machine. The two tracking runs take about half a CPU second each in Icarus.
