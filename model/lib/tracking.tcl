@@ -1,5 +1,8 @@
 # Tracking runs of the model: their lines, and the skew once a ramp has been followed
 
+# TRACK_INTERVAL 01, so N = 256. The model's window figure does not depend
+# on N once the ramp is counted in intervals, and 256 runs 16 times fewer
+# cycles than 4096.
 namespace eval tracking {
     variable interval_code 1
     variable lead_intervals 4
