@@ -823,7 +823,12 @@ model/lib/tracking.tcl checks and reduces to these figures:
 These are the model bench's runs on the nominal sample at each corner
 (`make model CORNER=...`), with tables from the extracted fine_line and bpd
 and the KLU solver. The same Icarus runs on the controller with two clock
-gates give the same figures to 1 fs.
+gates give the same figures to 1 fs. Note that KLU moved the driver run's
+rows against the default solver, by up to 8 ps at 0.5 pF, where the
+calibrate, range, bpd and track benches read the same to the printed digit.
+With the default solver the supply ramp at tt moved the skew by 20.0 ps
+without tracking, against 18.8 ps here, and model_delay and drift did not
+move. Why the driver deck alone is sensitive to the solver was not found.
 No run raised TRACK_LIMIT. At ss_cold the window holds the detector's
 +5.3 ps offset on top of the dither, which is why both figures there are near
 8 ps. The same run shows that a further 100 mV of tile supply droop at

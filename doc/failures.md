@@ -481,3 +481,18 @@ Cause: the synthetic signals of the track tests were sampled by walking
 every edge for each sample, so one 1.9 us run took 7 s to build and the
 tests 83 s.
 Fix: the samples find their edge by bisection over the sorted edges.
+
+## Tables at 0 and 85 C moved only the locked codes
+Cause: the first tables at 0 and 85 C took the held run's delays for the
+locked codes and the corner's for every other code, so a search at 0 C saw
+a coarse line with a step at the locked code, landed on the wrong coarse
+code, and the tracked skew ran away (model bench, first tracking runs).
+Fix: every coarse code moves by as much as the locked one did, and the fine
+codes come from a sweep at the locked coarse code anchored on the held run.
+
+## Tracking on the model too slow in Icarus
+Cause: the driver delay was interpolated again on every edge, and a run at
+N = 4096 took 33 to 61 s.
+Fix: the driver delay is cached until the load, drop or temperature changes,
+and the runs use N = 256, whose window figure equals those at 16 and 4096 on
+the model because the ramp is counted in intervals.
