@@ -40,6 +40,6 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_1 sky130_fd_sc_hd__dfstp_2 sky13
 # Worst slack at each corner, read back by flow/run.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
 
-# Floorplan
+# Floorplan. A dense placement keeps the prescaler's fast nets short.
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.75

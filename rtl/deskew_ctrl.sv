@@ -45,20 +45,17 @@ module deskew_ctrl (
   } phase_t;
 
   // interval prescaler, on the ungated clock
-  // The first stage is read from its Q_N, which switches at the full rate
-  // anyway, so that its Q carries no load. The later stages are read from
-  // Q, because a load on their Q_N would slow the ripple.
-  logic [PRESCALER_BITS-1:0] prescale_count;
-  logic                      prescale_first_n;
+  // The low four bits come decoded, so that the fastest net meets one small
+  // gate. The later stages are read from Q, because a load on their Q_N
+  // would slow the ripple.
   logic [PRESCALER_BITS-1:0] prescale;
-
-  assign prescale = {prescale_count[PRESCALER_BITS-1:1], !prescale_first_n};
+  logic                      prescale_low;
 
   ripple_prescaler #(.STAGES(PRESCALER_BITS)) prescaler (
-    .clock   (CLK),
-    .reset_n (RST_N),
-    .count   (prescale_count),
-    .first_n (prescale_first_n)
+    .clock    (CLK),
+    .reset_n  (RST_N),
+    .count    (prescale),
+    .low_ones (prescale_low)
   );
 
   // gated clock of everything else
@@ -170,10 +167,10 @@ module deskew_ctrl (
 
   always_comb begin
     case (interval_synced)
-      2'd0:    wake_due = &prescale[3:0];
-      2'd1:    wake_due = &prescale[7:0];
-      2'd2:    wake_due = &prescale[11:0];
-      default: wake_due = &prescale[15:0];
+      2'd0:    wake_due = prescale_low;
+      2'd1:    wake_due = prescale_low && &prescale[7:4];
+      2'd2:    wake_due = prescale_low && &prescale[11:4];
+      default: wake_due = prescale_low && &prescale[15:4];
     endcase
   end
 
@@ -216,7 +213,7 @@ module deskew_ctrl (
   logic poll_due;
 
   assign busy        = !running || phase != DONE || wake_active;
-  assign poll_due    = &prescale[POLL_BITS-1:0];
+  assign poll_due    = prescale_low && &prescale[POLL_BITS-1:4];
   assign core_enable = busy || !tracking || wake_due || pins_settling || enter_override;
   assign gate_enable = core_enable || poll_due;
   assign CLK_EN      = !RST_N || busy || TRACK || OVERRIDE;

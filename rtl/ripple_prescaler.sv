@@ -1,7 +1,8 @@
 // Ripple counter that times the tracking interval. Only the first stage runs
 // on the input clock, each later one on the fall of the stage before it.
-// The first stage's count also comes out inverted, from its Q_N, so that a
-// reader can leave its Q unloaded.
+// low_ones is high while the low four bits are all ones, one cycle in
+// sixteen. It is decoded here from the first stage's Q_N, which switches at
+// the full rate anyway, so that the first stage's Q carries no load.
 
 module ripple_prescaler #(
   parameter int STAGES = 16
@@ -9,13 +10,12 @@ module ripple_prescaler #(
   input  logic              clock,
   input  logic              reset_n,
   output logic [STAGES-1:0] count,
-  output logic              first_n
+  output logic              low_ones
 );
 
   logic [STAGES:0] stage_clock;
 
   assign stage_clock[0] = clock;
-  assign first_n = stage_clock[1];
 
   for (genvar stage = 0; stage < STAGES; stage++) begin : ripple
     logic state;
@@ -46,5 +46,27 @@ module ripple_prescaler #(
     assign stage_clock[stage + 1] = state_n;
     assign count[stage] = state;
   end
+
+  // low nibble decode
+`ifdef SYNTHESIS
+  // The first stage's Q_N meets a single two-input gate, whose other input
+  // holds its output low for fourteen cycles in sixteen
+  logic upper_ones_n;
+
+  sky130_fd_sc_hd__nand3_1 upper_decode (
+    .A (count[1]),
+    .B (count[2]),
+    .C (count[3]),
+    .Y (upper_ones_n)
+  );
+
+  sky130_fd_sc_hd__nor2_1 low_decode (
+    .A (stage_clock[1]),
+    .B (upper_ones_n),
+    .Y (low_ones)
+  );
+`else
+  assign low_ones = &count[3:0];
+`endif
 
 endmodule

@@ -549,39 +549,51 @@ seen OVERRIDE keeps both gates open until it has taken over. In RTL
 simulation a behavioural latch stands in for the gating cell, and synthesis
 instantiates the cell (define SYNTHESIS). The prescaler's stages are the
 kit's sky130_fd_sc_hd__dfrbp_1 in synthesis, each toggling through its own
-Q_N and clocking the next stage from it, and the first stage is read from
-Q_N too, so that no net of that stage but Q_N switches at the full rate.
+Q_N and clocking the next stage from it. The low four bits are decoded
+inside the prescaler, where the first stage's Q_N meets a single nor2 whose
+other input holds its output low for fourteen cycles in sixteen. So no net
+of that stage but Q_N switches at the full rate, and Q_N sees one small
+input besides the ripple's own pins.
 
-In the flow the clock tree is built under the two gates only, and CLK
-reaches just the first gate and the prescaler's first stage. Each later
+In the flow the clock tree is built under the second gate only, and CLK
+reaches just the first gate and the prescaler's first stage. The first gate
+drives the synchronisers and the second gate with no buffer, because a tree
+there would delay every gated flop. Each later
 stage's clock pin carries a generated clock divided by two from the stage
 before, made once the tree is built, so the paths from the prescaler into
 the gates and the gated flops are timed against CLK_CTRL. The longest of them
 runs from the last stage through the N = 65536 decode into the first gate's
 enable. The ripple takes 17.1 ns to reach that stage at the slow corner, and
-the path keeps 0.31 ns of slack. The prescaler's nets
+the path keeps 0.39 ns of slack. The prescaler's nets
 take no repair buffer, because a hold buffer on the first stage's output
-alone would cost more than a microamp.
+alone would cost more than a microamp. The decode's output still takes one
+(0.20 uW): at the fast corner the gated flops are clocked 0.71 ns after
+CLK, behind both gates and two tree levels, and the decode settles 0.38 ns
+after CLK.
 
 The controller's current while tracking comes from the flow bench: the
 routed netlist runs in Icarus with the kit's cell models at N = 4096, and
 OpenSTA's report_power at the typical Liberty takes its activity over three
 whole intervals after lock. On the routed design of this revision it gives
-9.13 uW, 5.07 uA at 1.8 V, against the 5 uA budgeted, so the row
+9.01 uW, 5.006 uA at 1.8 V, against the 5 uA budgeted, so the row
 controller_current stands in the pending list.
 
 | Part (flow bench, tt Liberty) | Power |
 |---|---|
-| prescaler, first stage | 3.31 uW |
-| prescaler, later stages | 3.36 uW |
-| gating cells | 1.42 uW |
-| low-nibble decode and its hold buffer | 0.55 uW |
-| gated flops and their trees | 0.43 uW |
-| total | 9.13 uW |
+| prescaler, first stage | 3.10 uW |
+| prescaler, later stages | 3.64 uW |
+| gating cells | 1.34 uW |
+| low-nibble decode and its hold buffer | 0.40 uW |
+| gated flops, their tree and the rest | 0.52 uW |
+| total | 9.01 uW |
 
-The CLK net itself (14.5 fF of pins and wire) is charged by the clock input,
+The prescaler's share moves with placement, because a femtofarad on the
+first stage's Q_N costs about 0.08 uW. Runs of this logic with another
+placement density or tree root buffer have given from 4.95 to 5.12 uA.
+
+The CLK net itself (9.2 fF of pins and wire) is charged by the clock input,
 which report_power does not count for the controller. At 50 MHz it takes
-1.31 uA, printed by the flow bench as clock_net_track_ua. The channel's
+0.83 uA, printed by the flow bench as clock_net_track_ua. The channel's
 transistor benches drive CLK_CTRL into the cosimulated controller with no
 load, so that current is in neither figure.
 
