@@ -207,9 +207,114 @@ ask for:
 
 The temperature line takes the 0 to 85 C drift as linear in temperature,
 which is an estimate and was not simulated at 40 C steps. Where the chip
-cannot keep these, it must recalibrate with RST_N, which puts the
-uncalibrated skew on the tile for the search (up to 151 ps at ss_cold, about
-18 cycles).
+cannot keep these, it must either track (section Tracking and override) or
+recalibrate with RST_N, which puts the uncalibrated skew on the tile for the
+search (up to 151 ps at ss_cold, about 18 cycles).
+
+## Tracking and override
+
+With both mode pins low the channel works as above and the codes stay as
+the search left them. Two modes change that after reset release.
+
+| TRACK | OVERRIDE | Mode |
+|---|---|---|
+| 0 | 0 | calibrate at reset, then hold the codes |
+| 1 | 0 | calibrate at reset, then track: the detector wakes every N cycles and the fine code follows the skew |
+| x | 1 | override: the codes come from CODE_IN, the detector is off and LOCKED is low |
+
+TRACK, TRACK_INTERVAL and OVERRIDE are asynchronous and pass two-flop
+synchronisers. A rise of TRACK or OVERRIDE while CLK_CTRL is stopped restarts
+it through CLK_EN, and the controller sees the pin within three cycles.
+While the controller tracks, it reads the pins once every 256 cycles, so a
+change is seen within 258 cycles. RST_N overrides both modes.
+
+### Tracking
+
+Tracking starts at the first wake after LOCKED with TRACK high. The coarse
+code never moves. A wake is timed in CLK_CTRL rising edges, which fall in the
+half cycle when the lines carry no rising edge:
+
+| Edge | BPD_EN | Decision | Fine code |
+|---|---|---|---|
+| 0 | rises | | |
+| 1, 2 | high | dropped while the detector settles | |
+| 3, 4, 5 | high | taken: EARLY adds 1 to the accumulator, LATE subtracts 1 | steps when the accumulator reaches +4 or -4 |
+| 6 | falls | taken, as above | as above |
+
+The accumulator keeps its count between wakes and clears when the code
+steps, so a wake moves the fine code by one step at most, up for an early
+tile and down for a late one. Tracking therefore follows a drift of one fine
+step (3.4 to 4.1 ps over the corners) per N reference cycles:
+
+| TRACK_INTERVAL | N | Interval | Slew followed, at about 3.7 ps a step |
+|---|---|---|---|
+| 00 | 16 | 0.32 us | 11.6 ps/us |
+| 01 | 256 | 5.12 us | 0.72 ps/us |
+| 10 | 4096 | 81.9 us | 45 ps/ms |
+| 11 | 65536 | 1.31 ms | 2.8 ps/ms |
+
+Once the drift has been followed every wake sees the same side, so the code
+dithers between the two codes on either side of the detector's decision
+point, one step a wake, and the skew stays within the lock's own residual.
+
+| Residual while tracking | tt | ss_cold | ff_hot | Unit | View | Run |
+|---|---|---|---|---|---|---|
+| after a 50 mV tile supply droop, N = 16 | TRACK_TT | 13.19 | 2.07 | ps | extracted core | track |
+| after a further 100 mV tile supply ramp | MSUP_TT | MSUP_SS | MSUP_FF | ps | model | model, track_supply_skew_ps |
+| after a 0 to 85 C ramp, locked at 0 C | MTEMP_TT | MTEMP_SS | MTEMP_FF | ps | model | model, track_temperature_skew_ps |
+| CLK_FB edges lost, extra or runt in the droop run | TRACK_EDGES | 0 | 0 | | extracted core | track |
+
+Note that the detector judges CLK_FB at half of VDD_FB, and its decision
+point moves later when VDD_FB droops (by a few ps at tt and about 8 ps at
+ss_cold for 50 mV), which the dither in the droop run shows. The model keeps
+one decision point, so its supply figures read low by about that much.
+
+A fine code that tracking would move past 0 or 31 stays where it is and
+raises TRACK_LIMIT, which holds until reset or a fresh search. From then on
+the skew drifts as it would without tracking. The host must recalibrate with
+RST_N, and the tile then sees the skew at mid-code for the search (up to
+151 ps at ss_cold on the planted tile, for about 18 cycles). At ss_cold a
+further 100 mV of tile supply droop walks the fine code to within 2 codes of
+its end (model bench), so the supply limits of the section After lock still
+apply at that corner in part.
+
+### Supply while tracking
+
+Each wake keeps the detector on for six cycles. The analog figures come
+from the track bench: the current between wakes with CLK_CTRL running, and
+the extra charge of one wake, spread over N cycles. The controller's figure
+is its routed netlist's power at N = 4096 at the typical Liberty (flow
+bench), and does not include the CLK net that the macro's clock input drives
+(14.5 fF, 1.31 uA at 50 MHz).
+
+| N | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| 16 | 905.6 | 609.5 | 1246.2 | uA |
+| 256 | 136.8 | 112.3 | 168.9 | uA |
+| 4096 | TRACK_SUP | 81.22 | 101.59 | uA |
+| 65536 | 85.77 | 79.28 | 97.38 | uA |
+| controller, N = 4096 | CTRL_UA | | | uA |
+| channel and controller, N = 4096 | TOTAL_UA | | | uA |
+
+The channel's figures are VDD, VDD_FB and IBIAS without the tile driver, as
+for the supply after lock. The specification holds the supply at tt. At
+ff_hot the supply after lock is already 96.6 uA, so tracking at N = 4096
+passes 100 uA there.
+
+### Override
+
+While OVERRIDE is high the controller loads CODE_IN[9:5] into COARSE and
+CODE_IN[4:0] into FINE at a CLK_CTRL rising edge, once two samples of CODE_IN
+agree, and keeps following CODE_IN. BPD_EN and LOCKED are low. When OVERRIDE
+falls, the controller starts a fresh search from mid-code, as after reset
+release, and clears the flags.
+
+Override serves bring-up and the measurement of delay per code on silicon.
+With the tile clock observed against CLK_IN (or two tiles against each
+other), step CODE_IN through the codes, wait a few cycles after each change
+for the VSN line to settle (the coarse line settles with a time constant near
+7 ns), and read the delay. The range and fine benches do the same on
+transistors.
 
 ## Controller
 
