@@ -46,14 +46,10 @@ proc calibrate::figures {table finals} {
     if {$release eq {}} {
         error "calibrate: reset is never released"
     }
-    set clock_edges [waves::crossings $times [waves::column $table clk_in] $half rise]
+    lassign [waves::clock_edges $table $half calibrate] clock_edges period
     set reference_edges [waves::crossings $times [waves::column $table ref] $half rise]
     set feedback_edges [waves::crossings $times [waves::column $table fb] [expr {$vdd_drv / 2.0}] rise]
     set locked_edge [lindex [waves::after [waves::crossings $times [waves::column $table locked] $half rise] $release] 0]
-    if {[llength $clock_edges] < 2} {
-        error "calibrate: fewer than two reference clock edges"
-    }
-    set period [expr {([lindex $clock_edges end] - [lindex $clock_edges 0]) / ([llength $clock_edges] - 1)}]
 
     # state at the end of the run
     set range_flag [expr {[waves::final_value $finals range_flag] > $half}]

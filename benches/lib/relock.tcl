@@ -226,11 +226,7 @@ proc relock::figures {table finals} {
     set data_end [lindex $times end]
 
     # clock and reference edges
-    set clock_edges [waves::crossings $times [waves::column $table clk_in] $half rise]
-    if {[llength $clock_edges] < 2} {
-        error "relock: fewer than two reference clock edges"
-    }
-    set period [expr {([lindex $clock_edges end] - [lindex $clock_edges 0]) / ([llength $clock_edges] - 1)}]
+    lassign [waves::clock_edges $table $half relock] clock_edges period
     set reference_edges [waves::crossings $times [waves::column $table ref] $half rise]
     set feedback_edges [waves::crossings $times [waves::column $table fb] [expr {$vdd_drv / 2.0}] rise]
 

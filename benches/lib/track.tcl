@@ -155,11 +155,7 @@ proc track::figures {table finals} {
     set data_end [lindex $times end]
 
     # edges
-    set clock_edges [waves::crossings $times [waves::column $table clk_in] $half rise]
-    if {[llength $clock_edges] < 2} {
-        error "track: fewer than two reference clock edges"
-    }
-    set period [expr {([lindex $clock_edges end] - [lindex $clock_edges 0]) / ([llength $clock_edges] - 1)}]
+    lassign [waves::clock_edges $table $half track] clock_edges period
     set reference_edges [waves::crossings $times [waves::column $table ref] $half rise]
     set feedback_edges [hold::feedback_edges $table]
     set release [lindex [waves::crossings $times [waves::column $table rst_n] $half rise] 0]

@@ -67,6 +67,16 @@ proc waves::column {table name} {
 
 # Times where values cross level in the given direction (rise or fall),
 # interpolated linearly between samples
+# Rising edges of the reference clock and its mean period over the run
+proc waves::clock_edges {table level owner} {
+    set edges [waves::crossings [waves::column $table time] [waves::column $table clk_in] $level rise]
+    if {[llength $edges] < 2} {
+        error "$owner: fewer than two reference clock edges"
+    }
+    set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+    return [list $edges $period]
+}
+
 proc waves::crossings {times values level direction} {
     if {$direction ni {rise fall}} {
         error "waves: direction must be rise or fall"
