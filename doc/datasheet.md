@@ -118,7 +118,7 @@ VDD, which makes the tile late. Every corner is run with the 100 mV drop
 ## Electrical characteristics
 
 The figures below come from the last CI run (`signoff run` on a clean clone
-of commit 246dd9d, whose figures earlier runs of 242cf2e and d7bf5b7 gave too), as listed in the Results section of the project's
+of commit CI_COMMIT), as listed in the Results section of the project's
 overview ("Veelock deskew channel"). The typical column is the tt corner
 (1.8 V, 27 C). Min and max are taken over the corners tt, ss_cold (ss,
 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). In
@@ -130,9 +130,9 @@ loads ("extracted core").
 |---|---|---|---|---|---|---|---|
 | Locks | 1.5 pF net, VDD_DRV 100 mV low, every corner | | yes | | | extracted core | calibrate |
 | Locks, early tile | 0.5 pF net, VDD_DRV at VDD, ff_hot | | yes | | | extracted core | calibrate_early |
-| Skew before calibration | 1.5 pF net, VDD_DRV 100 mV low, first REF edge after release | 47.6 | 79.0 | 150.9 | ps | extracted core | calibrate, uncal_ps |
-| Residual skew after lock | as above | 0.16 | 0.16 | 5.04 | ps | extracted core | calibrate, residual_ps |
-| Residual skew, 8 mismatch samples | as above, tt | 2.2 | | 14.1 | ps | extracted core | calibrate, 8 samples |
+| Skew before calibration | 1.5 pF net, VDD_DRV 100 mV low, first REF edge after release | 47.6 | 79.0 | 150.8 | ps | extracted core | calibrate, uncal_ps |
+| Residual skew after lock | as above | 0.16 | 0.16 | 5.02 | ps | extracted core | calibrate, residual_ps |
+| Residual skew, 8 mismatch samples | as above, tt | 0.49 | | 8.92 | ps | extracted core | calibrate, 8 samples |
 | Lock time | as above, from reset release | 15 | 18 | 18 | cycles | extracted core | calibrate, lock_cycles |
 | Supply current after lock | VDD, VDD_FB and IBIAS, without the tile driver | 78.9 | 85.1 | 96.6 | uA | extracted core | calibrate, idd_locked_ua |
 | Correction range, earlier | tile path at mid-code less its shortest delay | 355.2 | 359.4 | 359.4 | ps | extracted core | range, earlier_ps |
@@ -144,14 +144,15 @@ loads ("extracted core").
 | Path skew at mid-code | 1.0 pF net, VDD_DRV at VDD | -1.4 | 4.9 | 16.6 | ps | extracted core | range, nominal_skew_ps |
 | Path mismatch at mid-code, 3 sigma about the mean | 1.0 pF net, tt, 30 samples | -136.6 | | 172.0 | ps | extracted core | paths, path_skew_ps |
 | Detector offset | planted CLK_FB edge | -0.20 | -0.20 | 5.27 | ps | extracted bpd | bpd, offset_ps |
-| Detector offset, 3 sigma about the mean | tt, 30 samples | -22.4 | | 19.8 | ps | extracted bpd | bpd, offset_ps |
+| Detector offset, 3 sigma about the mean | tt, 30 samples | -21.1 | | 21.0 | ps | extracted bpd | bpd, offset_ps |
 | REF shift when BPD_EN falls | | -0.27 | -0.27 | -0.26 | ps | extracted bpd | bpd, ref_shift_ps |
+| REF shift when BPD_EN rises | | -0.23 | 0.26 | 0.26 | ps | extracted bpd | bpd, ref_shift_rise_ps |
 | Skew drift from 0 to 85 C at the locked codes | planted tile | 10.0 | 10.0 | 15.8 | ps | model | model, drift_ps |
 
 The lock time in ns is the cycle count times 20 ns, so about 360 ns at tt.
 A coarse step of the search can freeze up to a third of a code late while
 the VSN line settles, and the fine search covers it. Note that the detector
-offset over mismatch (-22.4 ps at mean less 3 sigma) is outside the 15 ps the
+offset over mismatch (-21.1 ps at mean less 3 sigma) is outside the 15 ps the
 specification asks for, and the item is still open. The residual over the
 eight mismatch samples still meets its 30 ps row.
 
@@ -259,10 +260,10 @@ point, one step a wake, and the skew stays within the lock's own residual.
 
 | Residual while tracking | tt | ss_cold | ff_hot | Unit | View | Run |
 |---|---|---|---|---|---|---|
-| after a 50 mV tile supply droop, N = 16 | TRACK_TT | 13.19 | 2.07 | ps | extracted core | track |
-| after a further 100 mV tile supply ramp | MSUP_TT | MSUP_SS | MSUP_FF | ps | model | model, track_supply_skew_ps |
-| after a 0 to 85 C ramp, locked at 0 C | MTEMP_TT | MTEMP_SS | MTEMP_FF | ps | model | model, track_temperature_skew_ps |
-| CLK_FB edges lost, extra or runt in the droop run | TRACK_EDGES | 0 | 0 | | extracted core | track |
+| after a 50 mV tile supply droop, N = 16 | 5.30 | 13.19 | 2.07 | ps | extracted core | track |
+| after a further 100 mV tile supply ramp | 2.51 | 8.31 | 1.91 | ps | model | model, track_supply_skew_ps |
+| after a 0 to 85 C ramp, locked at 0 C | 1.90 | 7.97 | 1.63 | ps | model | model, track_temperature_skew_ps |
+| CLK_FB edges lost, extra or runt in the droop run | 0 | 0 | 0 | | extracted core | track |
 
 Note that the detector judges CLK_FB at half of VDD_FB, and its decision
 point moves later when VDD_FB droops (by a few ps at tt and about 8 ps at
@@ -291,10 +292,10 @@ bench), and does not include the CLK net that the macro's clock input drives
 |---|---|---|---|---|
 | 16 | 905.6 | 609.5 | 1246.2 | uA |
 | 256 | 136.8 | 112.3 | 168.9 | uA |
-| 4096 | TRACK_SUP | 81.22 | 101.59 | uA |
+| 4096 | 88.77 | 81.22 | 101.59 | uA |
 | 65536 | 85.77 | 79.28 | 97.38 | uA |
-| controller, N = 4096 | CTRL_UA | | | uA |
-| channel and controller, N = 4096 | TOTAL_UA | | | uA |
+| controller, N = 4096 | 5.006 | | | uA |
+| channel and controller, N = 4096 | 93.78 | | | uA |
 
 The channel's figures are VDD, VDD_FB and IBIAS without the tile driver, as
 for the supply after lock. The specification holds the supply at tt. At
@@ -327,13 +328,23 @@ half cycle before the next compared edge.
 
 | Parameter | Figure | Run |
 |---|---|---|
-| Worst setup slack, routed | 0.197 ns | flow bench |
-| Worst hold slack, routed | 0.167 ns | flow bench |
+| Worst setup slack, routed | 0.152 ns | flow bench |
+| Worst hold slack, routed | 0.120 ns | flow bench |
 | Routing violations | 0 | flow bench |
+| Cells, of which flops and gating cells | 429, 84 and 2 | flow bench |
+| Current while tracking at N = 4096, typical Liberty | 5.006 uA (5 uA budgeted) | flow bench, controller_track_ua |
+| CLK net's own current at N = 4096, drawn from the clock input | 0.83 uA | flow bench, clock_net_track_ua |
 | Unknown outputs after reset, RTL and mapped netlist | 0 | logic bench |
+| Cases of the logic bench around the model | 21, none failed | logic bench |
 
 The setup slack is taken on the codes' 2 ns output budget at the slow corner,
-so the codes and BPD_EN should be wired short to the macro.
+so the codes, BPD_EN and CLK_EN should be wired short to the macro. The
+controller runs a 16-stage ripple prescaler on CLK and everything else behind
+two of the kit's clock-gating cells, so it draws little between wakes. Its
+current while tracking is 0.006 uA over the 5 uA budgeted, which is within
+the spread that placement alone gives the routed design, and the item is
+still open. The flow script declares each prescaler stage as a generated
+clock, so the paths from the prescaler into the gated logic are timed.
 
 ## Curves
 
@@ -404,7 +415,7 @@ CLK_IN reaches CLK_TILE after the input buffer, the coarse line at COARSE, the
 fine line at FINE and the driver into the tile net, and REF after the replica
 path. While BPD_EN is high the detector raises LATE or EARLY from the time
 between REF and CLK_FB, with the offset and resolution time of the bpd bench,
-and CLK_CTRL runs. The model needs model/deskew_tables.svh on the include path.
+and while CLK_EN is high CLK_CTRL runs. The model needs model/deskew_tables.svh on the include path.
 
 | Parameter or call | Use |
 |---|---|
@@ -425,7 +436,7 @@ the tables' VDD, or with less than 1 uA into IBIAS, every output goes unknown.
     deskew_model #(.TABLES("tables_tt.txt"), .TILE_NET_PF(1.2)) channel (
       .VDD(vdd), .VSS(0.0), .VDD_DRV(vdd_drv), .VDD_FB(vdd_drv), .IBIAS(2e-6),
       .CLK_IN(reference), .CLK_TILE(tile_clock), .CLK_FB(tile_clock_far),
-      .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en),
+      .COARSE(coarse), .FINE(fine), .BPD_EN(bpd_en), .CLK_EN(clk_en),
       .LATE(late), .EARLY(early), .CLK_CTRL(clk_ctrl));
 
 The tables are written for each corner by the model bench from block runs
@@ -440,6 +451,8 @@ not modelled.
 |---|---|---|---|---|---|---|---|
 | Locked CLK_IN to CLK_FB delay, model less transistors | planted tile, each side by its own search | 1.30 | 3.04 | 3.04 | ps | model against extracted core | model, delay_error_ps |
 | Skew drift after lock, 0 to 85 C | codes held at lock | 10.0 | 10.0 | 15.8 | ps | model | model, drift_ps |
+| Largest skew while tracking, after a further 100 mV tile supply ramp | N = 256, planted tile | 1.91 | 2.51 | 8.31 | ps | model | model, track_supply_skew_ps |
+| Largest skew while tracking, after a 0 to 85 C ramp | N = 256, locked at 0 C | 1.63 | 1.90 | 7.97 | ps | model | model, track_temperature_skew_ps |
 
 The figures come from the same CI run. The model and the
 transistors lock at the same codes at ss_cold and ff_hot. At tt the model
