@@ -267,11 +267,12 @@ run in the README's results table.
        extracted detector, gave sigma 6.2 to 7.4 ps. Offsetting each gate in
        turn puts about 6 ps of expected sigma on the input pairs and the
        second and third stages at the detector's present current and
-       wiring. Still open: -22.4 to +19.8 ps against 15 ps, listed as out of
-       reach on attempts 4, 5 and 8.
+       wiring. Still open: -21.1 to +21.0 ps against 15 ps on the draw of
+       the present bench, listed as out of reach on attempts 4, 5 and 8.
      - row bpd_offset_mismatch; rows bpd_offset and bpd_offset_tt; the
        crossed-corner table; the attempt records. residual_rms reads
-       67.6 ps2 against 64.
+       18.7 ps2 against 64 on the present draw of the eight samples (68.4
+       on the earlier one, whose worst sample ended 14.1 ps off).
    * - B2
      - The drift row took the larger move from the model's locked skew (half
        the span at tt), and the replica's li resistor moved REF early when
@@ -373,8 +374,9 @@ it guards.
      - A 16-stage ripple prescaler of the kit's flops times the interval,
        and the rest of the controller runs behind two of the kit's gating
        cells, open during reset, the search, override and wakes and for one
-       cycle in 256 to read the pins. The controller draws CONTROLLER_UA at
-       N = 4096 (flow bench), and the channel with it SUPPLY_UA at tt.
+       cycle in 256 to read the pins. The controller draws 5.006 uA at
+       N = 4096 (flow bench), 0.006 uA over its 5 uA and listed, and the
+       channel with it 93.8 uA at tt.
      - row controller_current (flow bench, report_power of the routed
        netlist with its activity at N = 4096); goal supply_track_4096_ua
        over it and row track_supply_analog.
