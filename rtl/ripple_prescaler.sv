@@ -25,7 +25,7 @@ module ripple_prescaler #(
     // The kit's reset flop with both outputs toggles through its own Q_N,
     // which saves an inverter on the fastest nets, and Q_N rises as Q falls
     // to clock the next stage. The flow finds these flops by name to put a
-    // generated clock on each Q_N.
+    // generated clock on each later stage's clock pin.
     sky130_fd_sc_hd__dfrbp_1 flop (
       .CLK     (stage_clock[stage]),
       .D       (state_n),
