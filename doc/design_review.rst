@@ -305,9 +305,9 @@ run in the README's results table.
      - serious
      - .ci/run prints its CPU time and the run minutes of each bench. The
        sweep runs inside the model bench on its tables, the detector, paths
-       and fine runs are shorter, and the supply ramps in 50 ns. Still
-       open: 124 to 139 CPU minutes in three CI runs of the same
-       circuits, listed.
+       and fine runs are shorter, the supply ramps in 50 ns, the channel's
+       benches run on KLU, and signoff takes half of the cores. Still
+       open: 122 CPU minutes with tracking added (commit 2901327), listed.
      - the CPU line of .ci/run; run minutes by bench in the README.
    * - B5
      - calibrate's post script read a cut waveform as a failed lock and
@@ -397,7 +397,8 @@ it guards.
      - Tracking is judged at every corner on the model (supply and 0 to
        85 C ramps) and on transistors at tt once in CI, and the channel's
        benches run on KLU. The track bench at ss_cold and ff_hot is a make
-       target with recorded results. CI took CI_CPU CPU minutes.
+       target with recorded results. CI took 122 CPU minutes (commit
+       2901327, signoff on four of eight cores).
      - rows track_residual, track_edges and track_supply_analog (tt); rows
        track_model_supply and track_model_temperature (every corner);
        ``make track``, in the design notes; the CPU line of .ci/run.

@@ -30,27 +30,28 @@ corners.
 ## Results
 
 The table is taken from one run of `.ci/run` on a clean clone of commit
-246dd9d with an empty HOME (`signoff run` on signoff/bpd.toml,
-signoff/deskew.toml and signoff/fine_line.toml). Earlier runs of commits
-242cf2e and d7bf5b7, whose circuits and benches are the same, gave the same
-figures. In the channel's benches bpd
-and fine_line are the extracted netlists of their drawn layouts, and every
-other block is its schematic with estimated wire loads. That is the view named
-"extracted core" below (signoff's own table calls it "schematic", because some
-blocks are not drawn yet). Each drawn block's own configuration passes its
-DRC, LVS and extraction (SIGNOFF PASS for bpd and fine_line). The channel's
-verdict is SIGNOFF OPEN: the one row that fails, bpd_offset_mismatch, is in
-signoff/pending as out of reach on three recorded attempts. The model's rows
-compare the model, with tables from block runs of the extracted core at the
-same corner, against the transistors.
+2901327 with an empty HOME (`signoff run` on signoff/bpd.toml,
+signoff/deskew.toml and signoff/fine_line.toml). An earlier run of commit
+f7289b4, whose circuits, benches and logic are the same, gave the same
+figures. In the channel's benches bpd and fine_line are the extracted
+netlists of their drawn layouts, and every other block is its schematic with
+estimated wire loads. That is the view named "extracted core" below
+(signoff's own table calls it "schematic", because some blocks are not drawn
+yet). Each drawn block's own configuration passes its DRC, LVS and
+extraction (SIGNOFF PASS for bpd and fine_line). The channel's verdict is
+SIGNOFF OPEN with two rows in signoff/pending: bpd_offset_mismatch, out of
+reach on three recorded attempts, and controller_current, the controller's
+current while tracking, 5.006 uA against 5. The model's rows compare the
+model, with tables from block runs of the extracted core at the same corner,
+against the transistors.
 
 | Row | Bench, figure | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|---|
 | function_tt | calibrate, locked | 1 | 1 | | | extracted core | met |
 | function | calibrate, locked | 1 | 1 | 1 | 1 | extracted core | met |
 | residual_tt | calibrate, residual_ps | 15 ps max | 0.16 | | | extracted core | met |
-| residual | calibrate, residual_ps | 30 ps max | 0.16 | 5.04 | 1.53 | extracted core | met |
-| residual_mismatch | calibrate, residual_ps, 8 samples at tt | 30 ps max | 2.2 to 14.1 | | | extracted core | met |
+| residual | calibrate, residual_ps | 30 ps max | 0.16 | 5.02 | 1.53 | extracted core | met |
+| residual_mismatch | calibrate, residual_ps, 8 samples at tt | 30 ps max | 0.49 to 8.92 | | | extracted core | met |
 | lock_cycles | calibrate, lock_cycles | 100 max | 18 | 17 | 15 | extracted core | met |
 | supply_current | calibrate, idd_locked_ua | 100 uA max | 85.1 | | | extracted core | met |
 | range_earlier | range, earlier_ps | 300 ps min | 359.4 | 358.1 | 355.2 | extracted core | met |
@@ -63,77 +64,104 @@ same corner, against the transistors.
 | function_early | calibrate_early, locked | 1 | | | 1 | extracted core | met (project row) |
 | bpd_offset | bpd, offset_ps | -15 to 15 ps | -0.20 | 5.27 | -0.19 | extracted bpd | met (project row) |
 | bpd_offset_tt | bpd, offset_ps | -8 to 8 ps | -0.20 | | | extracted bpd | met (project row) |
-| bpd_offset_mismatch | bpd, offset_ps, 3 sigma about the mean of 30 samples at tt | -15 to 15 ps | -22.4 to 19.8 | | | extracted bpd | not met, out of reach on three attempts |
-| bpd_ref_shift | bpd, ref_shift_ps | -1 to 1 ps | -0.27 | -0.27 | -0.26 | extracted bpd | met (project row) |
-| bpd_fb_shift | bpd, fb_shift_ps | -1 to 1 ps | -0.03 | -0.03 | -0.03 | extracted bpd | met (project row) |
+| bpd_offset_mismatch | bpd, offset_ps, 3 sigma about the mean of 30 samples at tt | -15 to 15 ps | -21.1 to 21.0 | | | extracted bpd | not met, out of reach on three attempts |
+| bpd_ref_shift | bpd, ref_shift_ps, BPD_EN falling | -1 to 1 ps | -0.27 | -0.27 | -0.26 | extracted bpd | met (project row) |
+| bpd_fb_shift | bpd, fb_shift_ps, BPD_EN falling | -1 to 1 ps | -0.03 | -0.03 | -0.03 | extracted bpd | met (project row) |
+| bpd_ref_shift_rise | bpd, ref_shift_rise_ps, BPD_EN rising | -1 to 1 ps | 0.26 | -0.23 | 0.26 | extracted bpd | met (project row) |
+| bpd_fb_shift_rise | bpd, fb_shift_rise_ps, BPD_EN rising | -1 to 1 ps | 0.03 | -0.03 | 0.03 | extracted bpd | met (project row) |
 | path_mismatch | paths, path_skew_ps, 3 sigma about the mean of 30 samples at tt | -200 to 200 ps | -136.6 to 172.0 | | | extracted core | met (project row) |
-| residual_rms | calibrate, residual_sq_ps2, mean of 8 samples | 64 ps2 max | 68.4 | | | extracted core | stretch, missed |
+| track_residual | track, track_residual_ps, N = 16, after a 50 mV tile supply droop | 15 ps max | 5.30 | | | extracted core | met (project row) |
+| track_edges | track, track_edge_errors | 0 max | 0 | | | extracted core | met (project row) |
+| track_supply_analog | track, idd_track_4096_ua | 100 uA max | 88.8 | | | extracted core | met (project row) |
+| controller_current | flow, controller_track_ua, N = 4096 | 5 uA max | 5.006 | | | routed logic, typical Liberty | not met, in signoff/pending |
+| supply_track_4096_ua (goal) | track_supply_analog plus controller_current | 100 uA max | 93.8 | | | extracted core and routed logic | met (project goal) |
+| residual_rms | calibrate, residual_sq_ps2, mean of 8 samples | 64 ps2 max | 18.7 | | | extracted core | stretch, met |
 | model_delay | model, delay_error_ps | 10 ps max | 3.04 | 2.50 | 1.30 | model against extracted core | met |
 | drift | model, drift_ps, skew at 85 C less skew at 0 C | 40 ps max | 10.0 | 15.8 | 10.5 | model | stretch, met |
 | sweep_failures | model, sweep_failures, -600 to +600 ps in 10 ps steps | 0 max | 0 | 0 | 0 | model | met (project row) |
 | model_late_300 | model, late_300_locked | 1 | | 1 | | model | met (project row) |
 | model_early_300 | model, early_300_locked | 1 | | 1 | | model | met (project row) |
-| logic_bench | logic, failures, 8 cases | 0 max | 0 | | | RTL and model | met |
+| track_model_supply | model, track_supply_skew_ps, a further 100 mV tile supply ramp | 30 ps max, 15 at tt | 2.51 | 8.31 | 1.91 | model | met (project rows) |
+| track_model_temperature | model, track_temperature_skew_ps, 0 to 85 C ramp | 30 ps max, 15 at tt | 1.90 | 7.97 | 1.63 | model | met (project rows) |
+| logic_bench | logic, failures, 21 cases | 0 max | 0 | | | RTL and model | met |
 | logic_reset | logic, unknown_outputs | 0 max | 0 | | | RTL and mapped netlist | met |
-| flow_setup | flow, setup_slack_ns | 0 ns min | 0.197 | | | routed logic, slow and fast Liberty with 5% derate | met |
-| flow_hold | flow, hold_slack_ns | 0 ns min | 0.167 | | | routed logic, slow and fast Liberty with 5% derate | met |
+| flow_setup | flow, setup_slack_ns | 0 ns min | 0.152 | | | routed logic, slow and fast Liberty with 5% derate | met |
+| flow_hold | flow, hold_slack_ns | 0 ns min | 0.120 | | | routed logic, slow and fast Liberty with 5% derate | met |
 | flow_violations | flow, route_violations | 0 max | 0 | | | routed logic | met |
 
-The four planted faults are caught (signoff's faults group). The fine line's
+The five planted faults are caught (signoff's faults group). The fine line's
 bit 3 and bit 4 code lines crossed, in both its schematic and its drawing,
 fail fine_monotonic at every corner. The coarse DAC's bit 3 and bit 4
 steering switches crossed shrink the model's earlier range at ss_cold, so
 the 300 ps late tile ends with the range flag (model_late_300). The fine
-counter's up and down enables swapped fail the logic bench. These three are
-in signoff/deskew.toml. One varactor unit of the drawn fine line wired to the
+counter's up and down enables swapped, and the tracking accumulator stepping
+the fine code the wrong way, each fail the logic bench. These four are in
+signoff/deskew.toml. One varactor unit of the drawn fine line wired to the
 neighbouring bit's line fails LVS (signoff/fine_line.toml).
 
+The residual_rms stretch row reads 18.7 ps2 where the run of 246dd9d read
+68.4. The nominal calibrate runs did not move by 0.01 ps, while sample 1
+went from 14.1 to 0.49 ps, so the fixed seeds now draw other mismatch for the
+channel's devices. The likely cause is the one more kit cell that the decks
+hold ahead of the channel (the buffer of CLK_EN, and in the bpd bench the
+buffer of BPD_EN). The samples are therefore other samples, not a better
+design, and the detector spread that set the old figure is still open
+(bpd_offset_mismatch, now -21.1 to 21.0 ps on its own new draw).
+
 Other figures of the same run. The planted tile starts 79.0 ps late at tt,
-150.9 ps at ss_cold and 47.6 ps at ff_hot (calibrate, uncal_ps, on the first
+150.8 ps at ss_cold and 47.6 ps at ff_hot (calibrate, uncal_ps, on the first
 REF edge after release) and locks at coarse and fine 11, 23, then 8, 19 and
 13, 22. The supply after lock is 78.9 and 96.6 uA at ss_cold and ff_hot. The
 largest coarse step is 31.9, 31.4 and 32.9 ps (range), the fine range is
-118.4, 125.9 and 105.2 ps (fine), and the detector resolves in 1.06, 1.97 and
-0.82 ns at its closest tested time difference (bpd, resolve_ps). The early
-tile at ff_hot starts 45.4 ps early and locks at coarse 19, fine 12 with a
-residual of 3.6 ps (calibrate_early). The model locks at 12, 18 at tt and at
-the transistors' codes at ss_cold and ff_hot, and the transistors' locked
-CLK_IN to CLK_FB delay is 3780.4, 4544.3 and 3415.9 ps (model bench). On the
-model the held skew is -1.3 and +8.8 ps at 0 and 85 C at tt, +5.0 and
-+20.8 ps at ss_cold and -8.9 and +1.6 ps at ff_hot. The tables give a planted
-skew from -434 to +348 ps at tt, -443 to +340 ps at ss_cold and -419 to
-+348 ps at ff_hot on the nominal net (model bench, sweep). The runs outside
-CI (the hold bench, the reset after lock, the coarse carry over mismatch,
-the 100-sample paths run and the crossed corners) are in the design notes
-and doc/corners.md.
+118.4, 125.9 and 105.2 ps (fine), and the detector resolves in 1.08, 2.08 and
+0.85 ns at its closest tested time difference (bpd, resolve_ps, now with
+BPD_EN through a kit buffer as in the channel). The early tile at ff_hot
+starts 45.4 ps early and locks at coarse 19, fine 12 with a residual of
+3.6 ps (calibrate_early). The model locks at 12, 18 at tt and at the
+transistors' codes at ss_cold and ff_hot, and the transistors' locked CLK_IN
+to CLK_FB delay is 3780.4, 4544.3 and 3415.9 ps (model bench). On the model
+the held skew is -1.3 and +8.8 ps at 0 and 85 C at tt, +5.0 and +20.8 ps at
+ss_cold and -8.9 and +1.6 ps at ff_hot. The tables give a planted skew from
+-439 to +343 ps at tt, -451 to +332 ps at ss_cold and -422 to +345 ps at
+ff_hot on the nominal net (model bench, sweep). While tracking, the track
+bench at tt steps the fine code from 23 to 22 before the droop, then to 21
+and back to 22 after it, with 79 REF edges counted and none lost; its current
+between wakes is 85.6 uA and a wake adds 261.8 pC. The controller is 429
+cells with 84 flops and two gating cells (flow bench). The runs outside CI
+(the hold bench, the reset after lock, the tracking bench at ss_cold and
+ff_hot, the coarse carry over mismatch, the 100-sample paths run and the
+crossed corners) are in the design notes and doc/corners.md.
 
-The whole of `.ci/run` took 1326 s of wall time on 8 cores and 124 CPU
-minutes (its own line: user and system time of the script and every child).
-The two earlier runs of the same circuits printed 137 and 139 CPU minutes, so
-the figure moves by about 10 % with the machine's state. That is within the
-150 CPU minutes that CI on two cores allows, and not reliably within the 120
-that leave room for the next benches (an open item in signoff/pending).
-The run minutes of each bench, summed over its single-thread ngspice runs
-from their decks' and logs' file times with eight runs side by side, are
+The whole of `.ci/run` took 2198 s of wall time on 8 cores and 122 CPU
+minutes (its own line: user and system time of the script and every child),
+with signoff on four cores. The run of f7289b4, with signoff on all eight
+cores and the same figures, printed 173 CPU minutes in 2113 s, because eight
+simulations side by side slowed each of them by about 60 % through the
+shared caches, so .ci/run now gives signoff half of the cores (two at least).
+That is within the 150 CPU minutes that CI on two cores allows, and just over
+the 120 that leave room for the next benches (an open item in
+signoff/pending). The run minutes of each bench, summed over its
+single-thread ngspice runs from their decks' and logs' file times, are
 printed by CI:
 
 | Configuration, bench | Runs | Run minutes |
 |---|---|---|
-| deskew, model (tables, transistor lock, 0 and 85 C, sweep) | 24 | 40.5 |
-| deskew, calibrate (three corners, eight samples) | 11 | 35.8 |
-| deskew, range | 3 | 16.3 |
-| deskew, bpd (three corners, 30 samples) | 33 | 10.9 |
-| deskew, paths (30 samples) | 30 | 11.9 |
-| deskew, calibrate_early | 1 | 3.7 |
-| deskew, fine | 3 | 2.6 |
-| deskew, fault coarse_dac_crossed_bits (model at ss_cold) | 8 | 11.1 |
-| deskew, fault fine_swapped_weights (fine) | 3 | 3.2 |
-| fine_line, fine | 3 | 2.1 |
-| bpd, bpd | 3 | 0.7 |
+| deskew, calibrate (three corners, eight samples) | 11 | 30.9 |
+| deskew, model (tables, transistor lock, tables at 0 and 85 C, sweep, tracking) | 36 | 29.5 |
+| deskew, range | 3 | 13.2 |
+| deskew, bpd (three corners, 30 samples) | 33 | 7.5 |
+| deskew, paths (30 samples) | 30 | 6.7 |
+| deskew, track | 1 | 6.5 |
+| deskew, calibrate_early | 1 | 2.1 |
+| deskew, fine | 3 | 3.0 |
+| deskew, fault coarse_dac_crossed_bits (model at ss_cold) | 12 | 12.4 |
+| deskew, fault fine_swapped_weights (fine) | 3 | 3.0 |
+| fine_line, fine | 3 | 1.7 |
+| bpd, bpd | 3 | 0.6 |
 
-Run minutes are wall time and read a little high against CPU time when all
-cores are busy (139 run minutes against 124 CPU minutes for the whole run,
-which also holds the build, the tests, the logic bench and the flow).
+The 115 run minutes of the channel and the 4 of the drawn blocks sit under
+the 122 CPU minutes of the whole run, which also holds the build, the tests,
+the logic bench, the two logic faults and the flow.
 
 ## Integrating the channel
 

@@ -118,7 +118,7 @@ VDD, which makes the tile late. Every corner is run with the 100 mV drop
 ## Electrical characteristics
 
 The figures below come from the last CI run (`signoff run` on a clean clone
-of commit CI_COMMIT), as listed in the Results section of the project's
+of commit 2901327), as listed in the Results section of the project's
 overview ("Veelock deskew channel"). The typical column is the tt corner
 (1.8 V, 27 C). Min and max are taken over the corners tt, ss_cold (ss,
 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). In
@@ -398,7 +398,7 @@ known yet.
 
 | Block | Area | Instances |
 |---|---|---|
-| bpd | 4969 um2 | 1 |
+| bpd | 4984 um2 | 1 |
 | fine_line | 3286 um2 | 2 (tile and replica path) |
 
 ![Detector layout](layout_bpd.png)
