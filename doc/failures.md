@@ -496,3 +496,20 @@ N = 4096 took 33 to 61 s.
 Fix: the driver delay is cached until the load, drop or temperature changes,
 and the runs use N = 256, whose window figure equals those at 16 and 4096 on
 the model because the ramp is counted in intervals.
+
+## Controller over its tracking current
+Cause: at N = 4096 the ripple prescaler (6.7 uW), the two gating cells
+(1.3 uW) and the decode with its hold buffer take nearly all of the
+controller's 9 uW, and the routed wires of the prescaler's first stages move
+the total by about 0.1 uA from one placement to the next. The first routed
+design drew 5.074 uA against 5 (flow bench).
+Fix: partly made. The decode's fastest input meets one nor2, the first gate
+drives its few sinks without a tree, and the placement density is 0.75,
+which gave 5.006 uA. The row stays open in signoff/pending with its tries.
+
+## CI's CPU time with every core simulating
+Cause: with signoff running a simulation on each of eight cores, every
+ngspice run took about 60 % more CPU than alone, through the shared caches,
+and .ci/run printed 173 CPU minutes for figures that cost 122 with four runs
+side by side (commits f7289b4 and 2901327).
+Fix: .ci/run gives signoff half of the cores, and two at least.
