@@ -268,7 +268,8 @@ run in the README's results table.
        turn puts about 6 ps of expected sigma on the input pairs and the
        second and third stages at the detector's present current and
        wiring. Still open: -21.1 to +21.0 ps against 15 ps on the draw of
-       the present bench, listed as out of reach on attempts 4, 5 and 8.
+       the present bench, listed as open. It no longer claims out of
+       reach, because attempts 4 and 8 only re-centred earlier designs.
      - row bpd_offset_mismatch; rows bpd_offset and bpd_offset_tt; the
        crossed-corner table; the attempt records. residual_rms reads
        18.7 ps2 against 64 on the present draw of the eight samples (68.4

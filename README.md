@@ -39,8 +39,8 @@ estimated wire loads. That is the view named "extracted core" below
 (signoff's own table calls it "schematic", because some blocks are not drawn
 yet). Each drawn block's own configuration passes its DRC, LVS and
 extraction (SIGNOFF PASS for bpd and fine_line). The channel's verdict is
-SIGNOFF OPEN with two rows in signoff/pending: bpd_offset_mismatch, out of
-reach on three recorded attempts, and controller_current, the controller's
+SIGNOFF OPEN with two rows in signoff/pending: bpd_offset_mismatch, the
+detector's spread, and controller_current, the controller's
 current while tracking, 5.006 uA against 5. The model's rows compare the
 model, with tables from block runs of the extracted core at the same corner,
 against the transistors.
@@ -64,7 +64,7 @@ against the transistors.
 | function_early | calibrate_early, locked | 1 | | | 1 | extracted core | met (project row) |
 | bpd_offset | bpd, offset_ps | -15 to 15 ps | -0.20 | 5.27 | -0.19 | extracted bpd | met (project row) |
 | bpd_offset_tt | bpd, offset_ps | -8 to 8 ps | -0.20 | | | extracted bpd | met (project row) |
-| bpd_offset_mismatch | bpd, offset_ps, 3 sigma about the mean of 30 samples at tt | -15 to 15 ps | -21.1 to 21.0 | | | extracted bpd | not met, out of reach on three attempts |
+| bpd_offset_mismatch | bpd, offset_ps, 3 sigma about the mean of 30 samples at tt | -15 to 15 ps | -21.1 to 21.0 | | | extracted bpd | not met, open in signoff/pending |
 | bpd_ref_shift | bpd, ref_shift_ps, BPD_EN falling | -1 to 1 ps | -0.27 | -0.27 | -0.26 | extracted bpd | met (project row) |
 | bpd_fb_shift | bpd, fb_shift_ps, BPD_EN falling | -1 to 1 ps | -0.03 | -0.03 | -0.03 | extracted bpd | met (project row) |
 | bpd_ref_shift_rise | bpd, ref_shift_rise_ps, BPD_EN rising | -1 to 1 ps | 0.26 | -0.23 | 0.26 | extracted bpd | met (project row) |
