@@ -336,6 +336,13 @@ run in the README's results table.
        at least (sample 5, whose largest step, 40.0 ps, is the 23 to 24
        carry). Met, with 9 % to spare.
      - ``make carry_mismatch`` (outside CI), in the design notes.
+   * - B8
+     - The documents called IBIAS calibrated out, marked the rms stretch
+       met without naming tt, and took the model's drift for the slow
+       corner's.
+     - minor
+     - README and datasheet corrected, in words.
+     - no run of the project's own.
 
 Review of the revised plan
 --------------------------

@@ -75,7 +75,7 @@ against the transistors.
 | track_supply_analog | track, idd_track_4096_ua | 100 uA max | 88.8 | | | extracted core | met (project row) |
 | controller_current | flow, controller_track_ua, N = 4096 | 5 uA max | 5.006 | | | routed logic, typical Liberty | not met, in signoff/pending |
 | supply_track_4096_ua (goal) | track_supply_analog plus controller_current | 100 uA max | 93.8 | | | extracted core and routed logic | met (project goal) |
-| residual_rms | calibrate, residual_sq_ps2, mean of 8 samples | 64 ps2 max | 18.7 | | | extracted core | stretch, met |
+| residual_rms | calibrate, residual_sq_ps2, mean of 8 samples | 64 ps2 max | 18.7 | | | extracted core | stretch, met at tt, fails at ss_cold |
 | model_delay | model, delay_error_ps | 10 ps max | 3.04 | 2.50 | 1.30 | model against extracted core | met |
 | drift | model, drift_ps, skew at 85 C less skew at 0 C | 40 ps max | 10.0 | 15.8 | 10.5 | model | stretch, met |
 | sweep_failures | model, sweep_failures, -600 to +600 ps in 10 ps steps | 0 max | 0 | 0 | 0 | model | met (project row) |
@@ -176,7 +176,7 @@ provide the following.
 | VDD | core supply of the lines, bias, replica path and detector, 1.62 to 1.98 V |
 | VDD_DRV | tile clock driver supply, from VDD down to 100 mV below it |
 | VDD_FB | the tile's own supply at the far end of the tile net, because the detector judges CLK_FB at VDD_FB/2 |
-| IBIAS | 2 uA sourced into the pin. Its absolute value is calibrated out, but after lock the skew follows it (datasheet, section After lock) |
+| IBIAS | 2.0 uA sourced into the pin, the value at which every row was shown. A higher IBIAS shortens both delay lines and the correction range with them: at ff, 1.62 V and 85 C an IBIAS 5 % high fails the 300 ps earlier-range row. After lock the skew follows IBIAS (datasheet, section After lock) |
 | CLK_IN | the 50 MHz reference, 50 % duty |
 | Tile net | from CLK_TILE to the tile's sinks, with its far end wired back to CLK_FB |
 | Controller | CLK from CLK_CTRL, LATE and EARLY from the macro, codes, BPD_EN and CLK_EN back to it |

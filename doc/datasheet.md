@@ -65,7 +65,7 @@ Ports of the `deskew` subcircuit:
 | VSS | ground | | common ground |
 | VDD_DRV | supply | 1.8 V | tile driver supply, up to 100 mV below VDD |
 | VDD_FB | supply | 1.8 V | rail of CLK_FB, tied to VDD_DRV, since the detector judges CLK_FB at VDD_FB/2 |
-| IBIAS | input | current | bias current, 2 uA sourced into the pin by the chip |
+| IBIAS | input | current | bias current, 2.0 uA sourced into the pin by the chip, the value at which every row was shown; a higher IBIAS shortens both delay lines and the correction range (section Operating conditions) |
 | CLK_IN | input | VDD | 50 MHz reference clock |
 | CLK_TILE | output | VDD_DRV | delayed clock into the near end of the tile net |
 | CLK_FB | input | VDD_FB | far end of the tile net, back to the detector |
@@ -104,7 +104,7 @@ Ports of `deskew_ctrl`:
 | VDD_DRV and VDD_FB below VDD | 0 | 0 | 100 | mV |
 | Temperature | 0 | 27 | 85 | C |
 | CLK_IN frequency | | 50 | | MHz |
-| IBIAS, sourced by the chip | | 2 | | uA |
+| IBIAS, sourced by the chip (see below) | | 2.0 | | uA |
 | Tile net resistance | | 200 | | ohm |
 | Tile net capacitance | | 1.0 | 1.5 | pF |
 
@@ -114,6 +114,11 @@ nominal net is 1.0 pF with VDD_DRV at VDD. When skew is planted for the
 calibration runs, the net is 1.5 pF and VDD_DRV and VDD_FB are 100 mV below
 VDD, which makes the tile late. Every corner is run with the 100 mV drop
 (VDD_DRV at 1.70, 1.52 and 1.88 V).
+
+IBIAS is 2.0 uA, the value at which every row was shown. It is not
+calibrated out of the correction range: both delay lines are starved from
+IBIAS, so a higher IBIAS shortens them and the correction range with them.
+At ff, 1.62 V and 85 C an IBIAS 5 % high fails the 300 ps earlier-range row.
 
 ## Electrical characteristics
 
@@ -147,14 +152,16 @@ loads ("extracted core").
 | Detector offset, 3 sigma about the mean | tt, 30 samples | -21.1 | | 21.0 | ps | extracted bpd | bpd, offset_ps |
 | REF shift when BPD_EN falls | | -0.27 | -0.27 | -0.26 | ps | extracted bpd | bpd, ref_shift_ps |
 | REF shift when BPD_EN rises | | -0.23 | 0.26 | 0.26 | ps | extracted bpd | bpd, ref_shift_rise_ps |
-| Skew drift from 0 to 85 C at the locked codes | planted tile | 10.0 | 10.0 | 15.8 | ps | model | model, drift_ps |
+| Skew drift from 0 to 85 C at the locked codes | planted tile; the model's figure, the transistors drift more at ss_cold | 10.0 | 10.0 | 15.8 | ps | model | model, drift_ps |
 
 The lock time in ns is the cycle count times 20 ns, so about 360 ns at tt.
 A coarse step of the search can freeze up to a third of a code late while
 the VSN line settles, and the fine search covers it. Note that the detector
 offset over mismatch (-21.1 ps at mean less 3 sigma) is outside the 15 ps the
 specification asks for, and the item is still open. The residual over the
-eight mismatch samples still meets its 30 ps row.
+eight mismatch samples still meets its 30 ps row. The mismatch rows are
+from tt. At ss_cold the residual over mismatch spreads wider, and there the
+8 ps rms stretch goal fails.
 
 Supply current after lock at each corner:
 
@@ -185,7 +192,7 @@ means the tile clock moves late.
 | Residual at lock | 0.16 | 5.04 | 1.53 | ps | extracted core | hold |
 | Skew change per mV of tile supply droop | 0.184 | 0.574 | 0.066 | ps/mV | extracted core | hold, droop_ps_per_mv |
 | Skew change per percent of IBIAS | 0.61 | 1.17 | 0.34 | ps/% | extracted core | hold, bias_ps_per_percent |
-| Skew at 85 C less skew at 0 C | 10.0 | 15.8 | 10.5 | ps | model | model, drift_ps |
+| Skew at 85 C less skew at 0 C, the model's figure; the transistors drift more at ss_cold | 10.0 | 15.8 | 10.5 | ps | model | model, drift_ps |
 | Lost, extra or runt CLK_FB edges in 34 cycles | 0 | 0 | 0 | | extracted core | hold |
 
 The hold figures come from `make hold` at each corner on the design of commit
@@ -206,11 +213,13 @@ ask for:
 | Temperature | within 40 C | 7.5 ps | 4.7 ps |
 | Sum with the residual at lock | | 29.8 ps | 11.6 ps |
 
-The temperature line takes the 0 to 85 C drift as linear in temperature,
-which is an estimate and was not simulated at 40 C steps. Where the chip
-cannot keep these, it must either track (section Tracking and override) or
-recalibrate with RST_N, which puts the uncalibrated skew on the tile for the
-search (up to 151 ps at ss_cold, about 18 cycles).
+The temperature line takes the model's 0 to 85 C drift as linear in
+temperature, and holds for a calibration near 0 C. On transistors the slow
+corner drifts more than the model, and more steeply toward 85 C, so a 40 C
+rise from a warm calibration moves the skew by more than the line gives.
+Where the chip cannot keep these, it must either track (section Tracking and
+override) or recalibrate with RST_N, which puts the uncalibrated skew on the
+tile for the search (up to 151 ps at ss_cold, about 18 cycles).
 
 ## Tracking and override
 
