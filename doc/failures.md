@@ -513,3 +513,15 @@ ngspice run took about 60 % more CPU than alone, through the shared caches,
 and .ci/run printed 173 CPU minutes for figures that cost 122 with four runs
 side by side (commits f7289b4 and 2901327).
 Fix: .ci/run gives signoff half of the cores, and two at least.
+
+## CI's CPU time over 150 minutes on a slower host
+Cause: a run of commit bfd56b6, whose circuits, benches and logic are those
+of 2901327, printed 160 CPU minutes in 2928 s on the same kind of machine
+with signoff on four of eight cores, against 122 in 2198 s, with the same
+figures to the printed digit. Every bench took longer, unevenly: bpd 14.9
+run minutes against 7.5, model 42.9 against 29.5, track 10.2 against 6.5,
+calibrate 33.3 against 30.9. No other job of the project ran on the machine
+meanwhile, so the host's own speed moved the figure by about a third.
+Fix: not yet made. The CPU budget needs margin against the host's speed as
+well as against the benches still to come; the item stays open in
+signoff/pending with both runs.
