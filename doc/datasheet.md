@@ -65,7 +65,7 @@ Ports of the `deskew` subcircuit:
 | VSS | ground | | common ground |
 | VDD_DRV | supply | 1.8 V | tile driver supply, up to 100 mV below VDD |
 | VDD_FB | supply | 1.8 V | rail of CLK_FB, tied to VDD_DRV, since the detector judges CLK_FB at VDD_FB/2 |
-| IBIAS | input | current | bias current, 2.0 uA sourced into the pin by the chip, the value at which every row was shown; a higher IBIAS shortens both delay lines and the correction range (section Operating conditions) |
+| IBIAS | input | current | bias current, 2.0 uA sourced into the pin by the chip (section Operating conditions) |
 | CLK_IN | input | VDD | 50 MHz reference clock |
 | CLK_TILE | output | VDD_DRV | delayed clock into the near end of the tile net |
 | CLK_FB | input | VDD_FB | far end of the tile net, back to the detector |

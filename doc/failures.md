@@ -521,7 +521,8 @@ with signoff on four of eight cores, against 122 in 2198 s, with the same
 figures to the printed digit. Every bench took longer, unevenly: bpd 14.9
 run minutes against 7.5, model 42.9 against 29.5, track 10.2 against 6.5,
 calibrate 33.3 against 30.9. No other job of the project ran on the machine
-meanwhile, so the host's own speed moved the figure by about a third.
+meanwhile, so the likely cause is the host's speed, which that run did not
+measure.
 Fix: not yet made. The CPU budget needs margin against the host's speed as
 well as against the benches still to come; the item stays open in
 signoff/pending with both runs.
