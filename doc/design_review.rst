@@ -308,7 +308,8 @@ run in the README's results table.
        sweep runs inside the model bench on its tables, the detector, paths
        and fine runs are shorter, the supply ramps in 50 ns, the channel's
        benches run on KLU, and signoff takes half of the cores. Still
-       open: 122 CPU minutes with tracking added (commit 2901327), listed.
+       open: 167 CPU minutes in the last run (commit cfef6f2), 122 for
+       the same figures at 2901327, listed.
      - the CPU line of .ci/run; run minutes by bench in the README.
    * - B5
      - calibrate's post script read a cut waveform as a failed lock and

@@ -30,10 +30,10 @@ corners.
 ## Results
 
 The table is taken from one run of `.ci/run` on a clean clone of commit
-2901327 with an empty HOME (`signoff run` on signoff/bpd.toml,
-signoff/deskew.toml and signoff/fine_line.toml). An earlier run of commit
-f7289b4, whose circuits, benches and logic are the same, gave the same
-figures. In the channel's benches bpd and fine_line are the extracted
+cfef6f2 with an empty HOME (`signoff run` on signoff/bpd.toml,
+signoff/deskew.toml and signoff/fine_line.toml). The earlier runs of
+commits f7289b4, 2901327 and bfd56b6, whose circuits, benches and logic are
+the same, gave the same figures. In the channel's benches bpd and fine_line are the extracted
 netlists of their drawn layouts, and every other block is its schematic with
 estimated wire loads. That is the view named "extracted core" below
 (signoff's own table calls it "schematic", because some blocks are not drawn
@@ -132,35 +132,36 @@ cells with 84 flops and two gating cells (flow bench). The runs outside CI
 ff_hot, the coarse carry over mismatch, the 100-sample paths run and the
 crossed corners) are in the design notes and doc/corners.md.
 
-The whole of `.ci/run` took 2198 s of wall time on 8 cores and 122 CPU
+The whole of `.ci/run` took 3078 s of wall time on 8 cores and 167 CPU
 minutes (its own line: user and system time of the script and every child),
-with signoff on four cores. The run of f7289b4, with signoff on all eight
-cores and the same figures, printed 173 CPU minutes in 2113 s, because eight
-simulations side by side slowed each of them by about 60 % through the
-shared caches, so .ci/run now gives signoff half of the cores (two at least).
-That is within the 150 CPU minutes that CI on two cores allows, and just over
-the 120 that leave room for the next benches (an open item in
-signoff/pending). The run minutes of each bench, summed over its
-single-thread ngspice runs from their decks' and logs' file times, are
-printed by CI:
+with signoff on four cores. That is over the 150 CPU minutes that CI on two
+cores allows, and an open item in signoff/pending. The same figures cost 122
+CPU minutes in the run of 2901327 (2198 s) and 160 in that of bfd56b6
+(2928 s), with signoff on four cores each time, and 173 in that of f7289b4
+with signoff on all eight. Simulations side by side slow each other on this
+machine: this run's calibrate deck at tt took 242 s within it, and 137 s
+alone and 202 to 219 s beside a second copy when run again from a copy of
+its folder. The run minutes of each bench,
+summed over its single-thread ngspice runs from their decks' and logs' file
+times, are printed by CI:
 
 | Configuration, bench | Runs | Run minutes |
 |---|---|---|
-| deskew, calibrate (three corners, eight samples) | 11 | 30.9 |
-| deskew, model (tables, transistor lock, tables at 0 and 85 C, sweep, tracking) | 36 | 29.5 |
-| deskew, range | 3 | 13.2 |
-| deskew, bpd (three corners, 30 samples) | 33 | 7.5 |
-| deskew, paths (30 samples) | 30 | 6.7 |
-| deskew, track | 1 | 6.5 |
-| deskew, calibrate_early | 1 | 2.1 |
-| deskew, fine | 3 | 3.0 |
-| deskew, fault coarse_dac_crossed_bits (model at ss_cold) | 12 | 12.4 |
-| deskew, fault fine_swapped_weights (fine) | 3 | 3.0 |
-| fine_line, fine | 3 | 1.7 |
-| bpd, bpd | 3 | 0.6 |
+| deskew, calibrate (three corners, eight samples) | 11 | 39.8 |
+| deskew, model (tables, transistor lock, tables at 0 and 85 C, sweep, tracking) | 36 | 43.3 |
+| deskew, range | 3 | 14.6 |
+| deskew, bpd (three corners, 30 samples) | 33 | 12.2 |
+| deskew, paths (30 samples) | 30 | 8.1 |
+| deskew, track | 1 | 8.9 |
+| deskew, calibrate_early | 1 | 3.8 |
+| deskew, fine | 3 | 2.9 |
+| deskew, fault coarse_dac_crossed_bits (model at ss_cold) | 12 | 17.1 |
+| deskew, fault fine_swapped_weights (fine) | 3 | 4.5 |
+| fine_line, fine | 3 | 3.2 |
+| bpd, bpd | 3 | 1.3 |
 
-The 115 run minutes of the channel and the 4 of the drawn blocks sit under
-the 122 CPU minutes of the whole run, which also holds the build, the tests,
+The 155 run minutes of the channel and the 4.5 of the drawn blocks sit under
+the 167 CPU minutes of the whole run, which also holds the build, the tests,
 the logic bench, the two logic faults and the flow.
 
 ## Integrating the channel

@@ -123,7 +123,7 @@ At ff, 1.62 V and 85 C an IBIAS 5 % high fails the 300 ps earlier-range row.
 ## Electrical characteristics
 
 The figures below come from the last CI run (`signoff run` on a clean clone
-of commit 2901327), as listed in the Results section of the project's
+of commit cfef6f2), as listed in the Results section of the project's
 overview ("Veelock deskew channel"). The typical column is the tt corner
 (1.8 V, 27 C). Min and max are taken over the corners tt, ss_cold (ss,
 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). In

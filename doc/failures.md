@@ -514,15 +514,16 @@ and .ci/run printed 173 CPU minutes for figures that cost 122 with four runs
 side by side (commits f7289b4 and 2901327).
 Fix: .ci/run gives signoff half of the cores, and two at least.
 
-## CI's CPU time over 150 minutes on a slower host
-Cause: a run of commit bfd56b6, whose circuits, benches and logic are those
-of 2901327, printed 160 CPU minutes in 2928 s on the same kind of machine
-with signoff on four of eight cores, against 122 in 2198 s, with the same
-figures to the printed digit. Every bench took longer, unevenly: bpd 14.9
-run minutes against 7.5, model 42.9 against 29.5, track 10.2 against 6.5,
-calibrate 33.3 against 30.9. No other job of the project ran on the machine
-meanwhile, so the likely cause is the host's speed, which that run did not
-measure.
-Fix: not yet made. The CPU budget needs margin against the host's speed as
-well as against the benches still to come; the item stays open in
-signoff/pending with both runs.
+## CI's CPU time over 150 minutes
+Cause: runs of commits bfd56b6 and cfef6f2, whose circuits, benches and
+logic are those of 2901327, printed 160 and 167 CPU minutes (2928 and
+3078 s) with signoff on four of eight cores, against 122 (2198 s), with the
+same figures to the printed digit. Every bench took longer: bpd 12.2 run
+minutes against 7.5, model 43.3 against 29.5, calibrate 39.8 against 30.9
+(cfef6f2 against 2901327). Simulations side by side slow each other on this
+machine: the calibrate deck at tt of the cfef6f2 run took 242 s within it,
+137 s alone and 202 to 219 s beside a second copy, while the host's steal
+time stayed under 1 %.
+Fix: not yet made. The benches need less CPU, not fewer rows: the planned
+start-up bench lets the other calibrate runs skip the start-up. The item
+stays open in signoff/pending with the runs.
